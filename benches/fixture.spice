@@ -1,0 +1,42 @@
+* Channel under test with its detector, references, bias pins and loads
+
+.param vref_v=0.9 vref_sh_v=0.5 vth_v=0.5115
+.param ibias_pre_i=10u irst_i=0.75n ibias_sh_i=2u ibias_cmp_i=2u
+
+vsupply vdd 0 {vdd}
+
+* A loose vntol leaves the 120 us load-gate filter of the preamplifier a fraction of
+* a millivolt off its DC value, and the transient then drifts by millivolts.
+.option vntol=1e-9
+
+* detector
+cdet  in 0 {cdet}
+ileak vdd in {ileak}
+inull vdd inull {ileak}
+
+* references through their source impedance
+vref_src    vref_s    0 {vref_v}
+rref        vref_s    vref 10k
+vref_sh_src vref_sh_s 0 {vref_sh_v}
+rref_sh     vref_sh_s vref_sh 10k
+rvth        vth_s     vth 10k
+
+* bias currents, drawn from vdd
+ibias_pre vdd ibias_pre {ibias_pre_i}
+irst      vdd irst      {irst_i}
+ibias_sh  vdd ibias_sh  {ibias_sh_i}
+ibias_cmp vdd ibias_cmp {ibias_cmp_i}
+
+* loads
+xsample out_sh 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+chit    hit 0 10f
+
+
+* The reset loop, the baseline holder and the comparator's latch leave nodes that
+* only picoamperes or a bistable pair decide, so the solver starts from the intended
+* operating point to avoid a false solution.
+.nodeset v(in)=0.83 v(xchan.pre_out)=0.9 v(xchan.cas)=0.52 v(out_sh)=0.5 v(hit)=0
+.nodeset v(xchan.xloops.xpre.input_drain)=1.49 v(xchan.xloops.xpre.load_gate)=1.0
+.nodeset v(xchan.xloops.xrst.tail)=1.45 v(xchan.xloops.xrst.m1)=0.16 v(xchan.xloops.xrst.ptail_g)=1.26
+.nodeset v(xchan.xloops.xsh.sum)=0.57 v(xchan.xloops.xsh.hold)=0.39 v(xchan.xloops.xsh.hd)=0.2
+.nodeset v(xchan.xloops.xcmp.left)=0.89 v(xchan.xloops.xcmp.right)=0.18 v(xchan.xloops.xcmp.stage2)=1.8

@@ -1,0 +1,37 @@
+* hysteresis: rising and falling trip points of the comparator on a slow triangle
+.param vth_v=0.5115 ibias_cmp_i=2u
+
+vsupply   vdd  0 {vdd}
+ibias_cmp vdd  ibias_cmp {ibias_cmp_i}
+vth_src   vth_s 0 {vth_v}
+rvth      vth_s vth 10k
+
+* 0.8 mV/us, slow against the comparator's delay
+vinp_src inp_s 0 PWL(0 0.48 0.2u 0.48 100.2u 0.56 200.2u 0.48)
+rinp     inp_s inp 1k
+xsample  inp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+chit     hit 0 10f
+
+xcmp vdd 0 inp vth hit ibias_cmp comparator
+
+.option gmin=1e-15 num_threads=1
+
+.control
+op
+if v(hit) gt v(vdd) / 2
+  echo "hit is high at rest"
+  quit 1
+end
+
+tran 20n 200.2u
+let half = v(vdd)[0] / 2
+meas tran v_rise find v(inp) when v(hit)=half rise=1
+meas tran v_fall find v(inp) when v(hit)=half fall=1
+let hyst_mv = (v_rise - v_fall) * 1e3
+let rise_offset_mv = (v_rise - v(vth)[0]) * 1e3
+let fall_offset_mv = (v_fall - v(vth)[0]) * 1e3
+echo "rise_offset_mv = $&rise_offset_mv"
+echo "fall_offset_mv = $&fall_offset_mv"
+echo "hyst_mv = $&hyst_mv"
+.endc
+.end

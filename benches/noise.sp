@@ -1,0 +1,42 @@
+* noise: equivalent noise charge, an estimate from .noise at out_sh over the transient gain
+.param cdet=3p ileak=0 qe=1000
+.include $ROOT/cells/channel.spice
+.include $ROOT/benches/fixture.spice
+.option gmin=1e-15 num_threads=1
+
+xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
+
+vth_src vth_s 0 {vth_v}
+vtest   test  0 0
+
+vpulse pulse_s 0 PWL(0 0 1u 0 1.02u {qe*1.602177e-19/20f})
+rpulse pulse_s pulse 50
+cinj   pulse in 20f
+
+.control
+op
+let pre_err = abs(v(xchan.pre_out) - v(vref))
+let sh_err = abs(v(out_sh) - v(vref_sh))
+if (pre_err gt 0.05) or (sh_err gt 0.02)
+  echo "operating point off: pre_out $&pre_err V, out_sh $&sh_err V from their references"
+  quit 1
+end
+
+tran 2n 6u
+meas tran vpk max v(out_sh) from=1u to=6u
+let volts_per_e = (vpk - v(out_sh)[0]) / 1000
+set gain = "$&volts_per_e"
+
+noise v(out_sh) vpulse dec 20 100 100meg
+setplot noise2
+let enc_rms_e = onoise_total / $gain
+let enc_fwhm_e = 2.355 * enc_rms_e
+echo "ENC is estimated from .noise, because devices are silent in a transient."
+echo "gain $gain V per electron at out_sh, output noise over 100 Hz to 100 MHz:"
+print onoise_total
+echo "enc_rms_e $&enc_rms_e"
+echo "enc_fwhm_e = $&enc_fwhm_e"
+echo "Contributions at out_sh in V rms (divide by the gain for electrons):"
+print all
+.endc
+.end

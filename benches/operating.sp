@@ -1,0 +1,63 @@
+* operating: headroom of every saturated device and the shaper baseline, nulling active
+.param cdet=3p ileak=1n
+.include $ROOT/cells/channel.spice
+.include $ROOT/benches/fixture.spice
+.option gmin=1e-15 num_threads=1
+
+xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
+
+vth_src vth_s 0 {vth_v}
+vtest   test  0 0
+
+.control
+op
+let pre_err = abs(v(xchan.pre_out) - v(vref))
+if pre_err gt 0.05
+  echo "operating point off: pre_out $&pre_err V from vref"
+  quit 1
+end
+let baseline_offset_mv = (v(out_sh) - v(vref_sh)) * 1e3
+echo "baseline_offset_mv = $&baseline_offset_mv"
+
+* Devices meant to be saturated at rest. MOS capacitors, the series stack of the
+* reset tail divider, which runs in triode, and the comparator's second stage and
+* inverter, which sit at a rail, are left out.
+set nfets = ( xchan.xloops.xpre.xm3 xchan.xloops.xpre.xm4 xchan.xloops.xpre.xmb
++ xchan.xloops.xpre.xmn1 xchan.xloops.xpre.xmn2
++ xchan.xloops.xrst.xmd1 xchan.xloops.xrst.xm3 xchan.xloops.xrst.xm4
++ xchan.xloops.xnull.xmc1 xchan.xloops.xnull.xmd1 xchan.xloops.xnull.xmc2 xchan.xloops.xnull.xmd2
++ xchan.xloops.xcmp.xmb0 xchan.xloops.xcmp.xmb1 xchan.xloops.xcmp.xm3 xchan.xloops.xcmp.xm4
++ xchan.xloops.xcmp.xm5 xchan.xloops.xcmp.xm6 )
+set pfets = ( xchan.xloops.xpre.xm1 xchan.xloops.xpre.xm2 xchan.xloops.xpre.xmr
++ xchan.xloops.xpre.xma xchan.xloops.xpre.xmp
++ xchan.xloops.xrst.xmp1 xchan.xloops.xrst.xmp2 xchan.xloops.xrst.xm1 xchan.xloops.xrst.xm2
++ xchan.xloops.xcmp.xmp0 xchan.xloops.xcmp.xmp1 xchan.xloops.xcmp.xm1 xchan.xloops.xcmp.xm2 )
+
+setplot const
+let worst = 10
+set worst_device = none
+foreach device $nfets
+  set ref = "@m.$device"
+  set vds = "{$ref}.msky130_fd_pr__nfet_01v8[vds]"
+  set vdsat = "{$ref}.msky130_fd_pr__nfet_01v8[vdsat]"
+  let margin = $vds - $vdsat
+  if margin lt worst
+    let worst = margin
+    set worst_device = $device
+  end
+end
+foreach device $pfets
+  set ref = "@m.$device"
+  set vds = "{$ref}.msky130_fd_pr__pfet_01v8[vds]"
+  set vdsat = "{$ref}.msky130_fd_pr__pfet_01v8[vdsat]"
+  let margin = $vds - $vdsat
+  if margin lt worst
+    let worst = margin
+    set worst_device = $device
+  end
+end
+let headroom_mv = worst * 1e3
+echo "least margin at $worst_device"
+echo "headroom_mv = $&headroom_mv"
+.endc
+.end

@@ -1,0 +1,46 @@
+* recovery: residual 10 us after a 7000 e pulse, and hits with shaped noise on the threshold
+.param cdet=3p ileak=0 qe=7000
+.include $ROOT/cells/channel.spice
+.include $ROOT/benches/fixture.spice
+.option gmin=1e-15 num_threads=1
+
+xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
+
+* The comparator sees about 3 mV rms of shaped noise on silicon (80 e rms), which
+* transient devices do not make. We add it on the threshold side, so that out_sh
+* stays clean for the residual, as a seeded gaussian held for 0.5 us.
+vth_src vth_s 0 dc {vth_v} trrandom(2 0.5u 0 2.9m {vth_v})
+vtest   test  0 0
+
+vpulse pulse_s 0 PWL(0 0 1u 0 1.02u {qe*1.602177e-19/20f})
+rpulse pulse_s pulse 50
+cinj   pulse in 20f
+
+.control
+op
+let pre_err = abs(v(xchan.pre_out) - v(vref))
+let sh_err = abs(v(out_sh) - v(vref_sh))
+if (pre_err gt 0.05) or (sh_err gt 0.02)
+  echo "operating point off: pre_out $&pre_err V, out_sh $&sh_err V from their references"
+  quit 1
+end
+
+tran 10n 41u
+let base = v(out_sh)[0]
+meas tran vpk max v(out_sh) from=1u to=6u
+meas tran vhigh max v(out_sh) from=11u to=41u
+meas tran vlow min v(out_sh) from=11u to=41u
+let above = abs(vhigh - base)
+let below = abs(vlow - base)
+let excursion = above
+if below gt above
+  let excursion = below
+end
+let residual_pct = excursion / (vpk - base) * 100
+let high = v(hit) gt (v(vdd)/2)
+let n = length(high)
+let hits = mean((high[1,n-1] - high[0,n-2]) gt 0.5) * (n - 1)
+echo "residual_pct = $&residual_pct"
+echo "hits = $&hits"
+.endc
+.end

@@ -1,0 +1,82 @@
+* stability: loop gains of the preamplifier, its regulated cascode and the shaper, by double injection
+.param cdet=3p ileak=0
+.include $ROOT/cells/channel.spice
+.include $ROOT/benches/fixture.spice
+.option gmin=1e-15 num_threads=1
+
+xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit
++ pre_amp pre_out aux cas sh_amp channel_open
+
+vth_src vth_s 0 {vth_v}
+vtest   test  0 0
+
+* Each probe is a series voltage source from the amplifier output (x side) to the
+* net that it drives (y side) and a current source into the y side.
+vi_pre pre_out pre_amp dc 0 ac 0
+ii_pre 0 pre_out dc 0 ac 0
+vi_cas cas aux dc 0 ac 0
+ii_cas 0 cas dc 0 ac 0
+vi_sh  out_sh sh_amp dc 0 ac 0
+ii_sh  0 out_sh dc 0 ac 0
+
+.control
+op
+let pre_err = abs(v(pre_out) - v(vref))
+let sh_err = abs(v(out_sh) - v(vref_sh))
+if (pre_err gt 0.05) or (sh_err gt 0.02)
+  echo "operating point off: pre_out $&pre_err V, out_sh $&sh_err V from their references"
+  quit 1
+end
+
+* T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(x)/v(y) with the voltage injected,
+* Ti = -i(x to y)/i(into y) with the current injected
+foreach loop pre cas sh
+  alter @vi_{$loop}[acmag] = 1
+  ac dec 40 10 1g
+  set vplot = $curplot
+  alter @vi_{$loop}[acmag] = 0
+  alter @ii_{$loop}[acmag] = 1
+  ac dec 40 10 1g
+  alter @ii_{$loop}[acmag] = 0
+  strcmp differs $loop pre
+  if $differs eq 0
+    let tv = -{$vplot}.pre_amp / {$vplot}.pre_out
+  end
+  strcmp differs $loop cas
+  if $differs eq 0
+    let tv = -{$vplot}.aux / {$vplot}.cas
+  end
+  strcmp differs $loop sh
+  if $differs eq 0
+    let tv = -{$vplot}.sh_amp / {$vplot}.out_sh
+  end
+  let iv = i(vi_{$loop})
+  let ti = iv / (1 - iv)
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180 / pi * cph(t)
+  let dc_gain_db = tdb[0]
+  let f_cross = 0
+  let phase_cross = -1000
+  meas ac f_cross when tdb=0 fall=1
+  meas ac phase_cross find tph at=f_cross
+  let margin = 180 + phase_cross
+  echo "$loop loop: open-loop gain $&dc_gain_db dB at 10 Hz, crossing $&f_cross Hz"
+  strcmp differs $loop pre
+  if $differs eq 0
+    let preamp_pm_deg = margin
+    echo "preamp_pm_deg = $&preamp_pm_deg"
+  end
+  strcmp differs $loop cas
+  if $differs eq 0
+    let cascode_pm_deg = margin
+    echo "cascode_pm_deg = $&cascode_pm_deg"
+  end
+  strcmp differs $loop sh
+  if $differs eq 0
+    let shaper_pm_deg = margin
+    echo "shaper_pm_deg = $&shaper_pm_deg"
+  end
+end
+.endc
+.end

@@ -1,0 +1,57 @@
+* threshold: charge at which hit first rises, by binary search on the pulser amplitude
+.param cdet=3p ileak=0
+.include $ROOT/cells/channel.spice
+.include $ROOT/benches/fixture.spice
+.option gmin=1e-15 num_threads=1
+
+xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
+
+vth_src vth_s 0 {vth_v}
+vtest   test  0 0
+
+* The amplitude is changed with alter, which needs no reload, so the sample's
+* mismatch draw stays the same through the whole search.
+vpulse pulse_s 0 PWL(0 0 0.5u 0 0.52u 0)
+rpulse pulse_s pulse 50
+cinj   pulse in 20f
+
+.control
+op
+let pre_err = abs(v(xchan.pre_out) - v(vref))
+if pre_err gt 0.05
+  echo "operating point off: pre_out $&pre_err V from vref"
+  quit 1
+end
+let base = v(out_sh)
+echo "out_sh rests at $&base V"
+set rest_high = 0
+if v(hit) gt v(vdd) / 2
+  set rest_high = 1
+end
+
+* search state lives in the const plot, which every tran plot can see
+setplot const
+if $rest_high eq 1
+  echo "hit is high at rest"
+  let threshold_e = 0
+else
+  let low = 0
+  let high = 1000
+  let step = 0
+  while step lt 8
+    let middle = (low + high) / 2
+    let amplitude = middle * 1.602177e-19 / 20e-15
+    alter @vpulse[pwl] = [ 0 0 0.5u 0 0.52u $&amplitude ]
+    tran 5n 4u
+    if vecmax(v(hit) / v(vdd)) gt 0.5
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let threshold_e = (low + high) / 2
+end
+echo "threshold_e = $&threshold_e"
+.endc
+.end

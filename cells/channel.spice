@@ -1,0 +1,24 @@
+* PET readout channel, top level
+
+* The three amplifier outputs are ports here, so that the stability bench can open
+* each loop by double injection; channel below closes them.
+.subckt channel_open vdd vss in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp
++ out_sh hit pre_amp pre_out aux cas sh_amp
+
+xpre  vdd vss in pre_amp pre_out test ibias_pre aux cas preamp
+xrst  vdd vss in pre_out vref irst reset_loop
+xnull vdd vss in inull null_sink
+xsh   vdd vss pre_out sh_amp out_sh vref_sh ibias_sh shaper
+xcmp  vdd vss out_sh vth hit ibias_cmp comparator
+
+* wire load estimates
+cw_in      in      vss 30f
+cw_pre_out pre_out vss 20f
+cw_out_sh  out_sh  vss 20f
+
+.ends channel_open
+
+.subckt channel vdd vss in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit
+xloops vdd vss in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit
++ pre_out pre_out cas cas out_sh channel_open
+.ends channel
