@@ -1,6 +1,6 @@
 * Channel under test with its detector, references, bias pins and loads
 
-.param vref_v=0.9 vref_sh_v=0.5 vth_v=0.5115
+.param vref_v=0.9 vref_sh_v=0.5 vth_v=0.5065
 .param ibias_pre_i=10u irst_i=0.75n ibias_sh_i=2u ibias_cmp_i=2u
 
 vsupply vdd 0 {vdd}

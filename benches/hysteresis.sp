@@ -1,5 +1,5 @@
 * hysteresis: rising and falling trip points of the comparator on a slow triangle
-.param vth_v=0.5115 ibias_cmp_i=2u
+.param vth_v=0.5065 ibias_cmp_i=2u
 
 vsupply   vdd  0 {vdd}
 ibias_cmp vdd  ibias_cmp {ibias_cmp_i}

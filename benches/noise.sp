@@ -9,7 +9,7 @@ xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out
 vth_src vth_s 0 {vth_v}
 vtest   test  0 0
 
-vpulse pulse_s 0 PWL(0 0 1u 0 1.02u {qe*1.602177e-19/20f})
+vpulse pulse_s 0 PWL(0 0 1u 0 1.02u {qe*1.602177e-19/20f}) ac 1
 rpulse pulse_s pulse 50
 cinj   pulse in 20f
 

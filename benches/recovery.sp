@@ -9,7 +9,7 @@ xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out
 * The comparator sees about 3 mV rms of shaped noise on silicon (80 e rms), which
 * transient devices do not make. We add it on the threshold side, so that out_sh
 * stays clean for the residual, as a seeded gaussian held for 0.5 us.
-vth_src vth_s 0 dc {vth_v} trrandom(2 0.5u 0 2.9m {vth_v})
+vth_src vth_s 0 dc {vth_v} trrandom(2 0.5u 0 2.9m 0)
 vtest   test  0 0
 
 vpulse pulse_s 0 PWL(0 0 1u 0 1.02u {qe*1.602177e-19/20f})
