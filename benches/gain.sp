@@ -9,8 +9,9 @@ xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out
 vth_src vth_s 0 {vth_v}
 vtest   test  0 0
 
-* 1000 e on the 20 fF bench capacitor, 20 ns edge behind 50 ohm
-vpulse pulse_s 0 PWL(0 0 1u 0 1.02u {qe*1.602177e-19/20f})
+* 1000 e on the 20 fF bench capacitor, 20 ns edge behind 50 ohm. The pulse waits
+* 6 us, which the start of the transient needs to settle after the operating point.
+vpulse pulse_s 0 PWL(0 0 6u 0 6.02u {qe*1.602177e-19/20f})
 rpulse pulse_s pulse 50
 cinj   pulse in 20f
 
@@ -18,18 +19,18 @@ cinj   pulse in 20f
 op
 let pre_err = abs(v(xchan.pre_out) - v(vref))
 let sh_err = abs(v(out_sh) - v(vref_sh))
-if (pre_err > 0.05) | (sh_err > 0.02)
+if (pre_err gt 0.05) or (sh_err gt 0.02)
   echo "operating point off: pre_out $&pre_err V, out_sh $&sh_err V from their references"
   quit 1
 end
 
-tran 2n 6u
-let base = v(out_sh)[0]
-meas tran vpk max v(out_sh) from=1u to=6u
+tran 2n 11u
+meas tran base avg v(out_sh) from=5.5u to=6u
+meas tran vpk max v(out_sh) from=6u to=11u
 let slope = deriv(v(out_sh))
-meas tran tpk when slope=0 fall=1 from=1.2u
+meas tran tpk when slope=0 fall=1 from=6.2u
 let peak_mv_per_ke = (vpk - base) * 1e3
-let peaking_us = (tpk - 1.01u) * 1e6
+let peaking_us = (tpk - 6.01u) * 1e6
 echo "peak_mv_per_ke = $&peak_mv_per_ke"
 echo "peaking_us = $&peaking_us"
 .endc

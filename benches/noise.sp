@@ -9,7 +9,7 @@ xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out
 vth_src vth_s 0 {vth_v}
 vtest   test  0 0
 
-vpulse pulse_s 0 PWL(0 0 1u 0 1.02u {qe*1.602177e-19/20f}) ac 1
+vpulse pulse_s 0 PWL(0 0 6u 0 6.02u {qe*1.602177e-19/20f}) ac 1
 rpulse pulse_s pulse 50
 cinj   pulse in 20f
 
@@ -22,9 +22,10 @@ if (pre_err gt 0.05) or (sh_err gt 0.02)
   quit 1
 end
 
-tran 2n 6u
-meas tran vpk max v(out_sh) from=1u to=6u
-let volts_per_e = (vpk - v(out_sh)[0]) / 1000
+tran 2n 11u
+meas tran base avg v(out_sh) from=5.5u to=6u
+meas tran vpk max v(out_sh) from=6u to=11u
+let volts_per_e = (vpk - base) / 1000
 set gain = "$&volts_per_e"
 
 noise v(out_sh) vpulse dec 20 100 100meg

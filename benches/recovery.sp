@@ -12,7 +12,7 @@ xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out
 vth_src vth_s 0 dc {vth_v} trrandom(2 0.5u 0 2.9m 0)
 vtest   test  0 0
 
-vpulse pulse_s 0 PWL(0 0 1u 0 1.02u {qe*1.602177e-19/20f})
+vpulse pulse_s 0 PWL(0 0 6u 0 6.02u {qe*1.602177e-19/20f})
 rpulse pulse_s pulse 50
 cinj   pulse in 20f
 
@@ -25,11 +25,11 @@ if (pre_err gt 0.05) or (sh_err gt 0.02)
   quit 1
 end
 
-tran 10n 41u
-let base = v(out_sh)[0]
-meas tran vpk max v(out_sh) from=1u to=6u
-meas tran vhigh max v(out_sh) from=11u to=41u
-meas tran vlow min v(out_sh) from=11u to=41u
+tran 10n 46u
+meas tran base avg v(out_sh) from=5.5u to=6u
+meas tran vpk max v(out_sh) from=6u to=11u
+meas tran vhigh max v(out_sh) from=16u to=46u
+meas tran vlow min v(out_sh) from=16u to=46u
 let above = abs(vhigh - base)
 let below = abs(vlow - base)
 let excursion = above

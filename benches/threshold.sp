@@ -10,8 +10,9 @@ vth_src vth_s 0 {vth_v}
 vtest   test  0 0
 
 * The amplitude is changed with alter, which needs no reload, so the sample's
-* mismatch draw stays the same through the whole search.
-vpulse pulse_s 0 PWL(0 0 0.5u 0 0.52u 0)
+* mismatch draw stays the same through the whole search. The pulse waits 6 us,
+* which the start of each transient needs to settle after its operating point.
+vpulse pulse_s 0 PWL(0 0 6u 0 6.02u 0)
 rpulse pulse_s pulse 50
 cinj   pulse in 20f
 
@@ -41,9 +42,10 @@ else
   while step lt 8
     let middle = (low + high) / 2
     let amplitude = middle * 1.602177e-19 / 20e-15
-    alter @vpulse[pwl] = [ 0 0 0.5u 0 0.52u $&amplitude ]
-    tran 5n 4u
-    if vecmax(v(hit) / v(vdd)) gt 0.5
+    alter @vpulse[pwl] = [ 0 0 6u 0 6.02u $&amplitude ]
+    tran 5n 9.5u
+    meas tran hit_peak max v(hit) from=6u to=9.5u
+    if hit_peak / v(vdd)[0] gt 0.5
       let high = middle
     else
       let low = middle
