@@ -10,14 +10,14 @@ XMP1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=5.8 as=5.8 pd=4
 XMP2 stage2 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stage 2 load 0.5 uA
 
 * input pair
-XM1 left inp tail tail sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=6 ad=10.15 as=10.15 pd=72.03 ps=72.03 $ 30 um2, weak inversion
-XM2 right inn tail tail sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=6 ad=10.15 as=10.15 pd=72.03 ps=72.03 $ 30 um2, weak inversion
+XM1 left inp tail tail sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61 $ 40 um2, weak inversion
+XM2 right inn tail tail sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61 $ 40 um2, weak inversion
 
 * diode and cross-coupled loads
 XM3 left left vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/Id near 8
 XM4 right right vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/Id near 8
-XM5 left right vss vss sky130_fd_pr__nfet_01v8 W=1.08 L=8 nf=1 ad=0.3132 as=0.3132 pd=2.74 ps=2.74 $ ratio 1.08 sets hysteresis
-XM6 right left vss vss sky130_fd_pr__nfet_01v8 W=1.08 L=8 nf=1 ad=0.3132 as=0.3132 pd=2.74 ps=2.74 $ ratio 1.08 sets hysteresis
+XM5 left right vss vss sky130_fd_pr__nfet_01v8 W=1.085 L=8 nf=1 ad=0.3147 as=0.3147 pd=2.75 ps=2.75 $ ratio 1.085 sets hysteresis
+XM6 right left vss vss sky130_fd_pr__nfet_01v8 W=1.085 L=8 nf=1 ad=0.3147 as=0.3147 pd=2.75 ps=2.75 $ ratio 1.085 sets hysteresis
 
 * gain stage
 XM7 stage2 right vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the load current

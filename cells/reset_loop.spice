@@ -39,7 +39,7 @@ XM1 m1 pre_out tail vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 p
 XM2 in vref    tail vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * mirror; its output drain is the reset device on in
-XM3 m1 m1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drain, little leakage on in
-XM4 in m1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3 m1 m1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 1/16 keeps Vds above 4 kT/q at pA, hot
+XM4 in m1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small drain, little leakage on in
 
 .ends reset_loop

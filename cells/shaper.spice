@@ -71,7 +71,7 @@ XRT fb tap vss sky130_fd_pr__res_high_po W=0.35 L=800
 XRB tap vref_sh vss sky130_fd_pr__res_high_po W=0.35 L=200
 XGT1 sa vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ two unit fingers, 0.34 uA
 XGT2 sb vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XRS sa sb vss sky130_fd_pr__res_high_po W=0.35 L=640
+XRS sa sb vss sky130_fd_pr__res_high_po W=0.35 L=740 $ sets tau_d, centres the gain over the corners
 XG1 da tap sa vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ weak inversion, low Vsg for tail room
 XG2 db vref_sh sb vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XG3 da da gs3 vss sky130_fd_pr__nfet_01v8 W=3 L=4 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ 3:1 down
