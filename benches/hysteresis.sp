@@ -6,8 +6,9 @@ ibias_cmp vdd  ibias_cmp {ibias_cmp_i}
 vth_src   vth_s 0 {vth_v}
 rvth      vth_s vth 10k
 
-* 0.8 mV/us, slow against the comparator's delay
-vinp_src inp_s 0 PWL(0 0.48 0.2u 0.48 100.2u 0.56 200.2u 0.48)
+* 0.04 mV/us. The latch regenerates slowly near its trip points, so a faster ramp
+* reads the delay as hysteresis (9 mV at 1.5 mV/us against 5 mV static).
+vinp_src inp_s 0 PWL(0 0.495 5u 0.495 630u 0.520 1255u 0.495)
 rinp     inp_s inp 1k
 xsample  inp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 chit     hit 0 10f
@@ -23,7 +24,7 @@ if v(hit) gt v(vdd) / 2
   quit 1
 end
 
-tran 20n 200.2u
+tran 50n 1255u
 let half = v(vdd)[0] / 2
 meas tran v_rise find v(inp) when v(hit)=half rise=1
 meas tran v_fall find v(inp) when v(hit)=half fall=1

@@ -1,4 +1,4 @@
-* operating: headroom of every saturated device and the shaper baseline, nulling active
+* operating: headroom of every saturated device and the shaper baseline
 .param cdet=3p ileak=1n
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
