@@ -18,6 +18,13 @@ cinj   pulse in 20f
 
 .control
 op
+* Some mismatch samples end in a transient operating point with the preamplifier
+* at a rail. Those are solved again from gmin stepping alone, which then also
+* holds for the analyses below.
+if abs(v(xchan.pre_out) - v(vref)) gt 0.05
+  option noopiter
+  op
+end
 let pre_err = abs(v(xchan.pre_out) - v(vref))
 let sh_err = abs(v(out_sh) - v(vref_sh))
 if (pre_err gt 0.05) or (sh_err gt 0.02)

@@ -21,6 +21,13 @@ ii_sh  0 out_sh dc 0 ac 0
 
 .control
 op
+* Some mismatch samples end in a transient operating point with the preamplifier
+* at a rail. Those are solved again from gmin stepping alone, which then also
+* holds for the analyses below.
+if abs(v(pre_out) - v(vref)) gt 0.05
+  option noopiter
+  op
+end
 let pre_err = abs(v(pre_out) - v(vref))
 let sh_err = abs(v(out_sh) - v(vref_sh))
 if (pre_err gt 0.05) or (sh_err gt 0.02)
@@ -34,34 +41,41 @@ foreach loop pre cas sh
   alter @vi_{$loop}[acmag] = 1
   ac dec 40 10 1g
   set vplot = $curplot
+  strcmp differs $loop pre
+  if $differs eq 0
+    let tv = -v(pre_amp) / v(pre_out)
+    let forward = v(pre_amp) / v(in)
+  end
+  strcmp differs $loop cas
+  if $differs eq 0
+    let tv = -v(aux) / v(cas)
+    let forward = v(aux) / v(xchan.xpre.input_drain)
+  end
+  strcmp differs $loop sh
+  if $differs eq 0
+    let tv = -v(sh_amp) / v(out_sh)
+    let forward = v(sh_amp) / v(xchan.xsh.sum)
+  end
+  let amplifier_db = db(forward[0])
+  set amplifier_gain = "$&amplifier_db"
+
   alter @vi_{$loop}[acmag] = 0
   alter @ii_{$loop}[acmag] = 1
   ac dec 40 10 1g
   alter @ii_{$loop}[acmag] = 0
-  strcmp differs $loop pre
-  if $differs eq 0
-    let tv = -{$vplot}.pre_amp / {$vplot}.pre_out
-  end
-  strcmp differs $loop cas
-  if $differs eq 0
-    let tv = -{$vplot}.aux / {$vplot}.cas
-  end
-  strcmp differs $loop sh
-  if $differs eq 0
-    let tv = -{$vplot}.sh_amp / {$vplot}.out_sh
-  end
+  let tv = {$vplot}.tv
   let iv = i(vi_{$loop})
   let ti = iv / (1 - iv)
   let t = (tv * ti - 1) / (tv + ti + 2)
   let tdb = db(t)
   let tph = 180 / pi * cph(t)
-  let dc_gain_db = tdb[0]
+  let loop_db = tdb[0]
   let f_cross = 0
   let phase_cross = -1000
   meas ac f_cross when tdb=0 fall=1
   meas ac phase_cross find tph at=f_cross
   let margin = 180 + phase_cross
-  echo "$loop loop: open-loop gain $&dc_gain_db dB at 10 Hz, crossing $&f_cross Hz"
+  echo "$loop loop: amplifier open-loop gain $amplifier_gain dB and loop gain $&loop_db dB at 10 Hz, crossing at $&f_cross Hz"
   strcmp differs $loop pre
   if $differs eq 0
     let preamp_pm_deg = margin

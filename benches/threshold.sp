@@ -18,6 +18,13 @@ cinj   pulse in 20f
 
 .control
 op
+* Some mismatch samples end in a transient operating point with the preamplifier
+* at a rail. Those are solved again from gmin stepping alone, which then also
+* holds for the analyses below.
+if abs(v(xchan.pre_out) - v(vref)) gt 0.05
+  option noopiter
+  op
+end
 let pre_err = abs(v(xchan.pre_out) - v(vref))
 if pre_err gt 0.05
   echo "operating point off: pre_out $&pre_err V from vref"
