@@ -1,13 +1,17 @@
 * Channel under test with its detector, references, bias pins and loads
 
 .param vref_v=0.9 vref_sh_v=0.5 vth_v=0.5065
-.param ibias_pre_i=10u irst_i=0.75n ibias_sh_i=2u ibias_cmp_i=2u
+.param ibias_pre_i=10u irst_i=0.8n ibias_sh_i=2u ibias_cmp_i=2u
 
 vsupply vdd 0 {vdd}
 
-* A loose vntol leaves the 120 us load-gate filter of the preamplifier a fraction of
-* a millivolt off its DC value, and the transient then drifts by millivolts.
-.option vntol=1e-9
+* A loose vntol leaves the slow nodes of the preamplifier (its 120 us load-gate
+* filter, the 200 us reset loop) a fraction of a millivolt off their DC values,
+* and the transient then drifts by millivolts for hundreds of microseconds. With
+* the tight vntol the transient operating point needs cshunt (1 aF on every node,
+* far below any wire) to converge instead of falling back to a transient solve.
+.option vntol=1e-9 cshunt=1e-18
+
 
 * detector
 cdet  in 0 {cdet}
@@ -37,6 +41,6 @@ chit    hit 0 10f
 * operating point to avoid a false solution.
 .nodeset v(in)=0.83 v(xchan.pre_out)=0.9 v(xchan.cas)=0.52 v(out_sh)=0.5 v(hit)=0
 .nodeset v(xchan.xloops.xpre.input_drain)=1.49 v(xchan.xloops.xpre.load_gate)=1.0
-.nodeset v(xchan.xloops.xrst.tail)=1.45 v(xchan.xloops.xrst.m1)=0.16 v(xchan.xloops.xrst.ptail_g)=1.26
+.nodeset v(xchan.xloops.xrst.tail)=1.45 v(xchan.xloops.xrst.m1)=0.19 v(xchan.xloops.xrst.ptail_g)=1.26
 .nodeset v(xchan.xloops.xsh.sum)=0.57 v(xchan.xloops.xsh.hold)=0.39 v(xchan.xloops.xsh.hd)=0.2
 .nodeset v(xchan.xloops.xcmp.left)=0.89 v(xchan.xloops.xcmp.right)=0.18 v(xchan.xloops.xcmp.stage2)=1.8

@@ -35,11 +35,11 @@ XMP1 ptail_g ptail_g vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=
 XMP2 tail    ptail_g vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
-XM1 m1 pre_out tail vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ W/L 20 lowers Vsg for tail room
-XM2 in vref    tail vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XM1 m1 pre_out tail vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, so the tail node is fast at pA
+XM2 in vref    tail vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mirror; its output drain is the reset device on in
-XM3 m1 m1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 1/16 keeps Vds above 4 kT/q at pA, hot
-XM4 in m1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small drain, little leakage on in
+XM3 m1 m1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small area for a fast mirror, W/L low keeps Vds hot
+XM4 in m1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small drain, little leakage on in
 
 .ends reset_loop

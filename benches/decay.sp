@@ -1,0 +1,44 @@
+* decay: time constant of the reset loop after a 2000 e pulse, from the preamplifier output
+.param cdet=3p ileak=0 qe=2000
+.include $ROOT/cells/channel.spice
+.include $ROOT/benches/fixture.spice
+.option gmin=1e-15 num_threads=1
+
+xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
+
+vth_src vth_s 0 {vth_v}
+vtest   test  0 0
+
+vpulse pulse_s 0 PWL(0 0 6u 0 6.02u {qe*1.602177e-19/20f})
+rpulse pulse_s pulse 50
+cinj   pulse in 20f
+
+.control
+op
+* Some mismatch samples end in a transient operating point with the preamplifier
+* at a rail. Those are solved again from gmin stepping alone, which then also
+* holds for the analyses below.
+if abs(v(xchan.pre_out) - v(vref)) gt 0.05
+  option noopiter
+  op
+end
+let pre_err = abs(v(xchan.pre_out) - v(vref))
+if pre_err gt 0.05
+  echo "operating point off: pre_out $&pre_err V from vref"
+  quit 1
+end
+
+* The decay time is read off the waveform as the time for the output to come back
+* to 1/e of its excursion, so a reset loop that is not a single exponential is
+* judged by what it does.
+tran 100n 1006u
+meas tran rest avg v(xchan.pre_out) from=5u to=6u
+meas tran low min v(xchan.pre_out) from=6u to=30u
+let target = rest - (rest - low) / exp(1)
+meas tran back when v(xchan.pre_out)=target rise=1 from=6u
+let decay_us = (back - 6.01u) * 1e6
+let step_mv = (rest - low) * 1e3
+echo "preamplifier output steps $&step_mv mV below rest"
+echo "decay_us = $&decay_us"
+.endc
+.end
