@@ -23,6 +23,7 @@ pending:
 
 main:
 	signoff sim signoff/channel.toml channel --corner $(CORNER)
+	@grep -h '^pulse' build/signoff/channel.sim.channel/spec/channel/$(CORNER)/run.log
 
 plot:
 	python3 doc/plot_pulses.py doc/pulses.png

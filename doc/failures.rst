@@ -46,3 +46,109 @@ Inner loop at 22 degrees with no detector
 Charge gain 2.3% low at ff
    With an L of 1 um the load cascode's output resistance was too low at ff.
    Fixed with L of 2 um.
+
+Reset loop
+----------
+
+Decay with a lag and an overshoot
+   The first reset pair (W=20 L=1) and mirror (W=0.5 L=8) ran at 3.5 pA a
+   side, where the mirror gate and the tail node took 300 to 500 us to follow
+   the signal. After 2000 e the preamplifier output barely moved for 100 us and
+   then overshot vref by 7.5%. Fixed with a smaller pair (W=4 L=1) and narrow
+   mirror devices (W=0.42 L=6), which bring those nodes near 50 us, and a decay
+   figure read off the waveform as the time back to 1/e.
+
+Mirror diode below saturation, hot
+   With W=0.42 L=1 the mirror diode's Vgs at a few picoamperes, 70 C, ff, sat
+   only 7 mV above its Vdsat, and the leakage row rose to 20 mV. Fixed with L=6.
+
+A current-divided transconductor that stopped restoring
+   A variant with the pair at four times the output current, copied 1:4 onto
+   ``in``, gave a clean 180 to 220 us decay at tt and ss, but at ff, 70 C the
+   output settled 16 mV away from its rest after a pulse and never came back.
+   The cause was not found in the time given, so the five-transistor pair was
+   kept.
+
+Shaper
+------
+
+Amplifier too slow for a CR-RC
+   With gm of 30 uS the in-band loop gain of the shaper amplifier is about one,
+   which adds a second-order term and gave 1.5 us peaking and a 4% undershoot.
+   Fixed with the input device at gm/Id near 22 (87 uS at 3.9 uA), and R_i cut
+   to 540 kOhm to bring the peaking time back.
+
+Mirror at half its ratio
+   A narrow 2 um reference against 10 um fingers shifted the threshold by
+   38 mV. Fixed with equal unit fingers and a cascoded reference.
+
+Kit bins that abort
+   pfet W=2 L=2 nf=2 at tt and W=0.42 L=20 at ss stop at the model's parameter
+   check. Fixed with 4 um fingers and L of 16 um at most on narrow devices.
+
+Baseline offset and a railed sample
+   The holder first left a -4 mV systematic offset, and the sign of Gf's own
+   imbalance flipped at ss, 0 C, so one mismatch sample railed. Fixed with an
+   NMOS trim sink, long loads, and about 21 nA of deliberate imbalance, so that
+   the holder only ever sinks.
+
+Gf noise
+   Gf's mirror 1/f noise reached ``out_sh`` through 1/Gf at 3.2 mV rms. Fixed by
+   degenerating the mirrors and filtering the load gate line (1.47 mV rms).
+
+Compression at 20000 e
+   The amplifier slewed at 3.4 uA into 2 pF. Raised to 3.9 uA.
+
+Gain out of the window at ss
+   In the channel the gain was 28.5 mV/ke at ss_1v62_0C and 38.2 at
+   ff_1v98_70C, a spread set mostly by Cf. Fixed by lengthening Gf's
+   degeneration resistor (L 640 to 740 um), which centres the gain on the window.
+
+Comparator
+----------
+
+No tail headroom
+   With the pair wells on vdd the body effect left the tail no room at 1.62 V,
+   ss, 0 C. Fixed by tying the wells to the tail and going to W/L of 160.
+
+Hysteresis far below theory
+   A cross-coupled ratio of 1.03 from the weak-inversion formula gave 0.7 mV,
+   because the holding device's output conductance takes about 3% of the ratio.
+   Tuned to 1.085 by DC sweep.
+
+Slow latch and offset
+   The latch regenerated slowly and a 30 um^2 pair gave 2 mV of offset sigma.
+   Fixed with a 3 uA tail, smaller loads and a 40 um^2 pair.
+
+Channel benches
+---------------
+
+Block results differ in sign-off
+   The blocks were first simulated without ngspice's HSPICE compatibility mode,
+   which signoff sets for SKY130. Multi-finger devices differ between the modes
+   (a 13% current difference at nf=2), so the gain at tt read 19.8 mV/ke against
+   33 in the block testbench. Every figure is now taken in the sign-off mode.
+
+False operating points
+   The channel's operating point ended in ngspice's transient fallback with the
+   preamplifier at a rail, and the transient's own operating point failed where
+   the DC one did not. Fixed with node sets, a tight vntol with cshunt, a retry
+   ladder of solver settings, and transients whose operating point starts with
+   ``in`` and ``pre_out`` held at the DC solution.
+
+Drift at the start of a transient
+   A loose operating point left the 120 us load-gate filter and the reset loop
+   off their DC values, and ``out_sh`` dipped 6 to 24 mV in the first
+   microseconds. Fixed by the tighter operating point and by starting every
+   pulse 6 us into the transient.
+
+Threshold noise source doubled
+   The trrandom source on ``vth`` adds its mean to its DC value, so the first
+   recovery deck put the threshold at 1.02 V and saw no hit. Fixed with a zero
+   mean.
+
+Ramp read as hysteresis
+   At 0.8 mV/us the comparator's slow regeneration added about 2 mV a side, so
+   a comparator with no hysteresis could still pass a 2 mV floor. Fixed with a
+   0.04 mV/us ramp and a 3 mV floor; the planted fault with equal loads reads
+   0.08 mV.
