@@ -68,7 +68,8 @@ First review
        reset tail, so the decay in simulation is 28% off silicon.
      - costs recovery margin
      - Every deck sets ``gmin=1e-15`` and checks its operating point.
-     - Every bench. Decay fitted at both gmin values: not yet run.
+     - Every bench; row ``reset_decay`` (150 to 300 us at every corner). Decay
+       at both gmin values: not yet run.
    * - 7
      - The reset pair is a tanh, so 50 mV is reached at about 4 pA of residual
        input current, not at a linear 5 pA.
@@ -127,20 +128,27 @@ Second review
        undershoot at equal time constants.
      - blocks gain and recovery
      - The integration is moved ahead of the virtual ground as a res_high_po
-       resistor in series with Cs2, and the amplifier's own loop is made fast.
+       resistor in series with Cs2 (540 kOhm), and the amplifier runs at 87 uS
+       so that its own loop crosses near 3 MHz.
      - Rows ``gain``, ``peaking``, ``recovery`` and ``retrigger``.
    * - 2
      - A Gf that saturates near 0.15 V lets the output run towards 1.6 V at
        20000 e, so the gain expands and then clips from about 11000 e.
      - costs range
-     - Gf stays near 100 nS up to 0.74 V above the baseline.
-     - Rows ``recovery`` (7000 e). Linearity 0 to 20000 e: not yet run (model
-       record).
+     - Gf is a degenerated PMOS pair that senses a fifth of ``out_sh`` and
+       copies its currents 3:1, with about 110 nA per output branch, so it
+       stays linear to 0.74 V. In the shaper's block testbench 20000 e gave
+       19.5 times the 1000 e peak.
+     - Row ``recovery`` (7000 e). Linearity 0 to 20000 e in the channel: not
+       yet run (model record).
    * - 3
      - A threshold search that reloads the circuit redraws the mismatch at
        every step and pulls the spread towards the mean.
      - blocks threshold dispersion
-     - The search changes the pulser with ``alter``, which needs no reload.
+     - The search changes the pulser with ``alter``, which needs no reload. The
+       one reload before the search keeps the sample, as signoff holds a run's
+       mismatch across ``reset``: sample 12 read the same ``out_sh`` before
+       and after it, and its search gave 330.078 e in three runs.
      - ``threshold`` bench; row ``threshold_dispersion``.
    * - 4
      - A comparator that loses its hysteresis passes every transient row, yet

@@ -66,8 +66,7 @@ A current-divided transconductor that stopped restoring
    A variant with the pair at four times the output current, copied 1:4 onto
    ``in``, gave a clean 180 to 220 us decay at tt and ss, but at ff, 70 C the
    output settled 16 mV away from its rest after a pulse and never came back.
-   The cause was not found in the time given, so the five-transistor pair was
-   kept.
+   Its cause is not yet understood, so the five-transistor pair was kept.
 
 Shaper
 ------
