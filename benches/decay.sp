@@ -2,8 +2,7 @@
 .param cdet=3p ileak=0 qe=2000
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
-.param in_start=0.83 pre_start=0.9
-.ic v(in)={in_start} v(xchan.pre_out)={pre_start}
+.include $ROOT/benches/start.spice
 .option gmin=1e-15 num_threads=1
 
 xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
@@ -19,45 +18,10 @@ cinj   pulse in 20f
 * The decay time is read off the waveform as the time for the output to come back
 * to 1/e of its excursion, so a reset loop that is not a single exponential is
 * judged by what it does.
-* The reset loop, the holder and the nulling mirror at zero current leave nodes
-* that only picoamperes decide, and on some corners and samples ngspice lands with
-* the preamplifier at a rail. The solve is then repeated with other settings.
-op
-set tries = 0
-repeat 3
-  if abs(v(xchan.pre_out) - v(vref)) gt 0.05
-    if $tries eq 0
-      option vntol=1e-6
-    end
-    if $tries eq 1
-      option noopiter
-    end
-    if $tries eq 2
-      option vntol=1e-9
-    end
-    op
-  end
-  let next = $tries + 1
-  set tries = "$&next"
-end
-let pre_err = abs(v(xchan.pre_out) - v(vref))
-if pre_err gt 0.05
-  echo "operating point off: pre_out $&pre_err V from vref"
-  quit 1
-end
-
-* The transient's own operating point starts with in and pre_out held where the
-* operating point above put them, because its solver fails where that one did not.
-let in_op = v(in)
-let pre_op = v(xchan.pre_out)
-alterparam in_start = $&in_op
-alterparam pre_start = $&pre_op
-reset
+source benches/solve.ctl
+source benches/hold.ctl
 tran 100n 1006u
-if abs(v(xchan.pre_out)[0] - v(vref)[0]) gt 0.05
-  echo "the transient started off its operating point"
-  quit 1
-end
+source benches/started.ctl
 meas tran rest avg v(xchan.pre_out) from=5u to=6u
 meas tran low min v(xchan.pre_out) from=6u to=30u
 let target = rest - (rest - low) / exp(1)

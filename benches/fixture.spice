@@ -12,7 +12,6 @@ vsupply vdd 0 {vdd}
 * far below any wire) to converge instead of falling back to a transient solve.
 .option vntol=1e-9 cshunt=1e-18
 
-
 * detector
 cdet  in 0 {cdet}
 ileak vdd in {ileak}

@@ -10,32 +10,7 @@ vth_src vth_s 0 {vth_v}
 vtest   test  0 0
 
 .control
-* The reset loop, the holder and the nulling mirror at zero current leave nodes
-* that only picoamperes decide, and on some corners and samples ngspice lands with
-* the preamplifier at a rail. The solve is then repeated with other settings.
-op
-set tries = 0
-repeat 3
-  if abs(v(xchan.pre_out) - v(vref)) gt 0.05
-    if $tries eq 0
-      option vntol=1e-6
-    end
-    if $tries eq 1
-      option noopiter
-    end
-    if $tries eq 2
-      option vntol=1e-9
-    end
-    op
-  end
-  let next = $tries + 1
-  set tries = "$&next"
-end
-let pre_err = abs(v(xchan.pre_out) - v(vref))
-if pre_err gt 0.05
-  echo "operating point off: pre_out $&pre_err V from vref"
-  quit 1
-end
+source benches/solve.ctl
 let baseline_offset_mv = (v(out_sh) - v(vref_sh)) * 1e3
 echo "baseline_offset_mv = $&baseline_offset_mv"
 

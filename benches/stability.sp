@@ -20,33 +20,8 @@ vi_sh  out_sh sh_amp dc 0 ac 0
 ii_sh  0 out_sh dc 0 ac 0
 
 .control
-* The reset loop, the holder and the nulling mirror at zero current leave nodes
-* that only picoamperes decide, and on some corners and samples ngspice lands with
-* the preamplifier at a rail. The solve is then repeated with other settings.
-op
-set tries = 0
-repeat 3
-  if abs(v(pre_out) - v(vref)) gt 0.05
-    if $tries eq 0
-      option vntol=1e-6
-    end
-    if $tries eq 1
-      option noopiter
-    end
-    if $tries eq 2
-      option vntol=1e-9
-    end
-    op
-  end
-  let next = $tries + 1
-  set tries = "$&next"
-end
-let pre_err = abs(v(pre_out) - v(vref))
-let sh_err = abs(v(out_sh) - v(vref_sh))
-if (pre_err gt 0.05) or (sh_err gt 0.02)
-  echo "operating point off: pre_out $&pre_err V, out_sh $&sh_err V from their references"
-  quit 1
-end
+set pre = pre_out
+source benches/solve.ctl
 
 * T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(x)/v(y) with the voltage injected,
 * Ti = -i(x to y)/i(into y) with the current injected

@@ -27,7 +27,8 @@ comparator's rising trip point.
 ## Results
 
 From `signoff run signoff/channel.toml` (signoff 1.6c) on commit 0eb3323, every
-figure on the schematic netlists with estimated wire loads. Verdict: SIGNOFF
+figure on the schematic netlists with estimated wire loads. The same run after
+the decks' solver steps moved into benches/*.ctl gave the same figures. Verdict: SIGNOFF
 OPEN, because the model row has no bench yet (see signoff/pending).
 
 | Row | Limit | Worst | Corner of worst | tt_1v80_27C |
@@ -87,7 +88,7 @@ per channel in a real system. The benches run with `inull` equal to `ileak`.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and `channel.spice`, the top level |
-| benches/ | ngspice decks, one a bench, and `fixture.spice`, the channel's surroundings |
+| benches/ | ngspice decks, one a bench; `fixture.spice`, the channel's surroundings; `start.spice` and the control scripts `solve.ctl`, `hold.ctl` and `started.ctl`, which every deck shares for its operating point |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the netlist rule checker and its cases, and the planted faults |
 | doc/ | design review, design failures and the plot script |
