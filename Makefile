@@ -1,15 +1,22 @@
-# PET readout channel: tests, sign-off and the main job
+# PET readout channel: tests, layout, sign-off and the main job
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt_1v80_27C
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: test unit signoff pending main plot clean
+.PHONY: test unit layout signoff pending main plot clean
 
-test: unit signoff pending
+test: unit layout signoff pending
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/core.py $@
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \

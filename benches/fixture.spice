@@ -12,6 +12,10 @@ vsupply vdd 0 {vdd}
 * far below any wire) to converge instead of falling back to a transient solve.
 .option vntol=1e-9 cshunt=1e-18
 
+* The inner nodes of the series Cf have no DC path, as on silicon, so every node
+* gets 1e15 ohm to ground (below a femtoampere at any node of the channel).
+.option rshunt=1e15
+
 * detector
 cdet  in 0 {cdet}
 ileak vdd in {ileak}
@@ -39,7 +43,7 @@ chit    hit 0 10f
 * only picoamperes or a bistable pair decide, so the solver starts from the intended
 * operating point to avoid a false solution.
 .nodeset v(in)=0.83 v(xchan.pre_out)=0.9 v(xchan.cas)=0.52 v(out_sh)=0.5 v(hit)=0
-.nodeset v(xchan.xloops.xpre.input_drain)=1.49 v(xchan.xloops.xpre.load_gate)=1.0
-.nodeset v(xchan.xloops.xrst.tail)=1.45 v(xchan.xloops.xrst.m1)=0.19 v(xchan.xloops.xrst.ptail_g)=1.26
+.nodeset v(xchan.xloops.xcore.xpre.input_drain)=1.49 v(xchan.xloops.xcore.xpre.load_gate)=1.0
+.nodeset v(xchan.xloops.xcore.xrst.tail)=1.45 v(xchan.xloops.xcore.xrst.m1)=0.19 v(xchan.xloops.xcore.xrst.ptail_g)=1.26
 .nodeset v(xchan.xloops.xsh.sum)=0.57 v(xchan.xloops.xsh.hold)=0.39 v(xchan.xloops.xsh.hd)=0.2
 .nodeset v(xchan.xloops.xcmp.left)=0.89 v(xchan.xloops.xcmp.right)=0.18 v(xchan.xloops.xcmp.stage2)=1.8

@@ -18,18 +18,18 @@ echo "baseline_offset_mv = $&baseline_offset_mv"
 * devices of the series stacks (reset tail divider, shaper holder tail), which run
 * in triode, the comparator's cross-coupled pair, one side of which rests in
 * triode, and its second stage and inverter, which sit at a rail.
-set nfets = ( xchan.xloops.xpre.xm3 xchan.xloops.xpre.xm4 xchan.xloops.xpre.xmb
-+ xchan.xloops.xpre.xmn1 xchan.xloops.xpre.xmn2
-+ xchan.xloops.xrst.xmd1 xchan.xloops.xrst.xm3 xchan.xloops.xrst.xm4
+set nfets = ( xchan.xloops.xcore.xpre.xm3 xchan.xloops.xcore.xpre.xm4 xchan.xloops.xcore.xpre.xmb
++ xchan.xloops.xcore.xpre.xmn1 xchan.xloops.xcore.xpre.xmn2
++ xchan.xloops.xcore.xrst.xmd1 xchan.xloops.xcore.xrst.xm3 xchan.xloops.xcore.xrst.xm4
 + xchan.xloops.xnull.xmc1 xchan.xloops.xnull.xmd1 xchan.xloops.xnull.xmc2 xchan.xloops.xnull.xmd2
 + xchan.xloops.xsh.xmb0 xchan.xloops.xsh.xmb1 xchan.xloops.xsh.xmb2 xchan.xloops.xsh.xmb3
 + xchan.xloops.xsh.xmn3 xchan.xloops.xsh.xm1 xchan.xloops.xsh.xm2 xchan.xloops.xsh.xg3
 + xchan.xloops.xsh.xg4 xchan.xloops.xsh.xg5 xchan.xloops.xsh.xg6 xchan.xloops.xsh.xh3
 + xchan.xloops.xsh.xh4 xchan.xloops.xsh.xtr
 + xchan.xloops.xcmp.xmb0 xchan.xloops.xcmp.xmb1 xchan.xloops.xcmp.xm3 xchan.xloops.xcmp.xm4 )
-set pfets = ( xchan.xloops.xpre.xm1 xchan.xloops.xpre.xm2 xchan.xloops.xpre.xmr
-+ xchan.xloops.xpre.xma xchan.xloops.xpre.xmp
-+ xchan.xloops.xrst.xmp1 xchan.xloops.xrst.xmp2 xchan.xloops.xrst.xm1 xchan.xloops.xrst.xm2
+set pfets = ( xchan.xloops.xcore.xpre.xm1 xchan.xloops.xcore.xpre.xm2 xchan.xloops.xcore.xpre.xmr
++ xchan.xloops.xcore.xpre.xma xchan.xloops.xcore.xpre.xmp
++ xchan.xloops.xcore.xrst.xmp1 xchan.xloops.xcore.xrst.xmp2 xchan.xloops.xcore.xrst.xm1 xchan.xloops.xcore.xrst.xm2
 + xchan.xloops.xsh.xmp1 xchan.xloops.xsh.xmp1c xchan.xloops.xsh.xmp2 xchan.xloops.xsh.xmp3
 + xchan.xloops.xsh.xmp4 xchan.xloops.xsh.xm3 xchan.xloops.xsh.xm4 xchan.xloops.xsh.xgt1
 + xchan.xloops.xsh.xgt2 xchan.xloops.xsh.xg1 xchan.xloops.xsh.xg2 xchan.xloops.xsh.xg7

@@ -5,7 +5,7 @@
 .option gmin=1e-15 num_threads=1
 
 xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit
-+ pre_amp pre_out aux cas sh_amp channel_open
++ pre_amp pre_out aux cas sh_amp rst_sense hold_sense channel_open
 
 vth_src vth_s 0 {vth_v}
 vtest   test  0 0
@@ -18,6 +18,8 @@ vi_cas cas aux dc 0 ac 0
 ii_cas 0 cas dc 0 ac 0
 vi_sh  out_sh sh_amp dc 0 ac 0
 ii_sh  0 out_sh dc 0 ac 0
+vi_rst pre_out rst_sense dc 0 ac 0
+vi_hold out_sh hold_sense dc 0 ac 0
 
 .control
 set pre = pre_out
@@ -37,7 +39,7 @@ foreach loop pre cas sh
   strcmp differs $loop cas
   if $differs eq 0
     let tv = -v(aux) / v(cas)
-    let forward = v(aux) / v(xchan.xpre.input_drain)
+    let forward = v(aux) / v(xchan.xcore.xpre.input_drain)
   end
   strcmp differs $loop sh
   if $differs eq 0

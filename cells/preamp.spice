@@ -1,6 +1,6 @@
 * charge-sensitive preamplifier, regulated PMOS cascode
 
-.subckt preamp vdd vss in out fb test ibias_pre aux cg
+.subckt preamp vdd vss in out ibias_pre aux cg
 
 * input branch
 XM1 input_drain in vdd vdd sky130_fd_pr__pfet_01v8 W=400 L=0.35 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4 ; weak inversion, sized for 3 pF detector
@@ -30,9 +30,5 @@ XRN2 aux_n2 vss vss sky130_fd_pr__res_high_po W=0.35 L=96 ; 90 kohm
 XCC aux vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; inner loop compensation, 0.5 pF
 XRP vdd aux_source vss sky130_fd_pr__res_high_po W=0.5 L=280 ; replica of XRR
 XMP aux shift_gate aux_source aux_source sky130_fd_pr__pfet_01v8 W=120 L=0.5 nf=6 ad=17.4 as=23.2 pd=121.7 ps=162.3 ; own well, replica of XMR
-
-* feedback and test capacitors
-XCF in fb sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 ; Cf 20 fF
-XCT in test sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 ; Ctest 20 fF
 
 .ends preamp

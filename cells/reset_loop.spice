@@ -1,6 +1,6 @@
 * Active reset: weak-inversion transconductor from pre_out to in
 
-.subckt reset_loop vdd vss in pre_out vref irst
+.subckt reset_loop vdd vss in sense vref irst
 
 * irst sink, 12 units in parallel
 XMD1  irst irst  vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 12 parallel units set the 1:144 ratio
@@ -35,8 +35,8 @@ XMP1 ptail_g ptail_g vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=
 XMP2 tail    ptail_g vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
-XM1 m1 pre_out tail vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, so the tail node is fast at pA
-XM2 in vref    tail vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1 m1 sense tail vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, so the tail node is fast at pA
+XM2 in vref  tail vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mirror; its output drain is the reset device on in
 XM3 m1 m1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small area for a fast mirror, W/L low keeps Vds hot

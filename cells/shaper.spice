@@ -1,5 +1,5 @@
 * CR-RC shaper: R_i-Cs2 input, Cf2 with Gf feedback, slow baseline holder
-.subckt shaper vdd vss pre_out out fb vref_sh ibias_sh
+.subckt shaper vdd vss pre_out out fb hold_sense vref_sh ibias_sh
 
 * bias
 XMB0 ibias_sh ibias_sh vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48  $ pin diode, ten unit fingers
@@ -100,10 +100,10 @@ XHT6 ht5 bh ht6 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.1218 as=0.1218
 XHT7 ht6 bh ht7 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHT8 ht7 bh vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XH1 hd vref_sh hs vdd sky130_fd_pr__pfet_01v8 W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 50 um2 a side, offset
-XH2 hold fb hs vdd sky130_fd_pr__pfet_01v8 W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH2 hold hold_sense hs vdd sky130_fd_pr__pfet_01v8 W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XH3 hd hd vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 50 um2, long for Vgs
 XH4 hold hd vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XCH hold vdd sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85
+XCH hold vss sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 $ to vss, so hit stays low at power-up and vdd steps stay off sum
 * XG8 sources about 21 nA more than XG4 sinks, so the trim only ever sinks and
 * covers the Gf mirror offset of either sign. Holder tau is about 5 ms.
 XTR sum hold vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ trim sink, near 21 nA

@@ -3,7 +3,8 @@
 The sign-off of kind models does not look inside the schematics, so these
 rules are the project's own: transistors and kit passives only, junction
 geometry on every MOS, no multiplier on a subcircuit of the project, and
-plain capacitors only as marked wire-load estimates.
+plain capacitors only as marked wire-load estimates. A cell may include a
+sibling cell file at its top, outside any subcircuit.
 """
 
 import re
@@ -66,6 +67,9 @@ def parse(text):
             if current is None:
                 raise NetlistError(f"line {number}: .ends with no .subckt open")
             current = None
+        elif keyword == ".include" and current is None:
+            if len(words) != 2 or "/" in words[1] or not words[1].endswith(".spice"):
+                raise NetlistError(f"line {number}: .include names no sibling cell file")
         elif keyword.startswith("."):
             raise NetlistError(f"line {number}: control line {words[0]} in a cell file")
         else:

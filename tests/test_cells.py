@@ -5,7 +5,7 @@ import netlist_rules
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "netlists"
-CELLS = ["preamp", "reset_loop", "null_sink", "shaper", "comparator", "channel"]
+CELLS = ["core", "preamp", "reset_loop", "null_sink", "shaper", "comparator", "channel"]
 OWN = CELLS + ["channel_open"]
 
 
@@ -50,7 +50,9 @@ class RuleChecker(unittest.TestCase):
 
     def test_garbled_netlists_fail(self):
         for text in ["", "* only a comment\n", ".subckt open a b\nxm1 a b a a sky130_fd_pr__nfet_01v8 ad=1 as=1 pd=1 ps=1\n",
-                     "xm1 a b a a sky130_fd_pr__nfet_01v8\n", ".ends\n", "+ w=1\n"]:
+                     "xm1 a b a a sky130_fd_pr__nfet_01v8\n", ".ends\n", "+ w=1\n",
+                     ".include ../other/cell.spice\n.subckt a b\n.ends\n",
+                     ".subckt a b\n.include preamp.spice\n.ends\n"]:
             with self.subTest(text=text):
                 with self.assertRaises(netlist_rules.NetlistError):
                     netlist_rules.check(text)

@@ -1,0 +1,21 @@
+* Drawn core: preamplifier, reset loop, feedback and test capacitors
+.include preamp.spice
+.include reset_loop.spice
+
+.subckt core vdd vss in pre_amp pre_out rst_sense test vref ibias_pre irst aux cas
+
+xpre vdd vss in pre_amp ibias_pre aux cas preamp
+xrst vdd vss in rst_sense vref irst reset_loop
+
+* Cf, five 100 fF units in series. The same unit builds Cs2 and Cf2 in the
+* shaper, so only one plate's area and edge are left in the gain.
+XCF1 cf1 in  sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ in on the bottom plate
+XCF2 cf2 cf1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XCF3 cf3 cf2 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XCF4 cf4 cf3 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XCF5 pre_out cf4 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+
+* test capacitor
+XCT test in sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 $ 20 fF, in on the bottom plate
+
+.ends core
