@@ -16,6 +16,7 @@ vtest_src test_s 0 PWL(0 0 10u 0 10.02u {0.2*ke_step} 25u {0.2*ke_step} 25.02u {
 rtest test_s test 50
 
 .control
+set check_at = 9.95u
 source benches/solve.ctl
 source benches/hold.ctl
 tran 5n 55u

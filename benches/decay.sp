@@ -15,6 +15,7 @@ rpulse pulse_s pulse 50
 cinj   pulse in 20f
 
 .control
+set check_at = 5.95u
 * The decay time is read off the waveform as the time for the output to come back
 * to 1/e of its excursion, so a reset loop that is not a single exponential is
 * judged by what it does.

@@ -4,6 +4,7 @@
 setplot $op_plot
 let in_op = v(in)
 let pre_op = v(xchan.pre_out)
+set pre_rest = "$&pre_op"
 alterparam in_start = $&in_op
 alterparam pre_start = $&pre_op
 reset

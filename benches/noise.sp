@@ -15,6 +15,7 @@ rpulse pulse_s pulse 50
 cinj   pulse in 20f
 
 .control
+set check_at = 5.95u
 * The noise analysis solves the same operating point as solve.ctl, with the
 * settings that it left.
 source benches/solve.ctl

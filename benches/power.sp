@@ -11,6 +11,7 @@ vth_src vth_s 0 {vth_v}
 vtest   test  0 0
 
 .control
+set check_at = 5u
 source benches/solve.ctl
 source benches/hold.ctl
 tran 10n 5u

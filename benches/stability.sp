@@ -1,4 +1,4 @@
-* stability: loop gains of the preamplifier, its regulated cascode and the shaper, by double injection
+* stability: loop gains of the preamplifier, its regulated cascode, the shaper, the reset loop and the baseline holder
 .param cdet=3p ileak=0
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
@@ -18,8 +18,10 @@ vi_cas cas aux dc 0 ac 0
 ii_cas 0 cas dc 0 ac 0
 vi_sh  out_sh sh_amp dc 0 ac 0
 ii_sh  0 out_sh dc 0 ac 0
-vi_rst pre_out rst_sense dc 0 ac 0
-vi_hold out_sh hold_sense dc 0 ac 0
+* The reset loop and the holder sense at gates, so their probes are the series
+* source alone, from the net sensed (x side) to the gate (y side).
+vi_rst  rst_sense  pre_out dc 0 ac 0
+vi_hold hold_sense out_sh  dc 0 ac 0
 
 .control
 set pre = pre_out
@@ -80,6 +82,41 @@ foreach loop pre cas sh
   if $differs eq 0
     let shaper_pm_deg = margin
     echo "shaper_pm_deg = $&shaper_pm_deg"
+  end
+end
+
+* The reset loop crosses near 1 kHz and the holder near 30 Hz, so their sweeps
+* start far below the fast loops'.
+foreach loop rst hold
+  alter @vi_{$loop}[acmag] = 1
+  ac dec 40 10m 10meg
+  alter @vi_{$loop}[acmag] = 0
+  strcmp differs $loop rst
+  if $differs eq 0
+    let t = -v(pre_out) / v(rst_sense)
+  end
+  strcmp differs $loop hold
+  if $differs eq 0
+    let t = -v(out_sh) / v(hold_sense)
+  end
+  let tdb = db(t)
+  let tph = 180 / pi * cph(t)
+  let loop_db = tdb[0]
+  let f_cross = 0
+  let phase_cross = -1000
+  meas ac f_cross when tdb=0 fall=1
+  meas ac phase_cross find tph at=f_cross
+  let margin = 180 + phase_cross
+  echo "$loop loop: loop gain $&loop_db dB at 10 mHz, crossing at $&f_cross Hz"
+  strcmp differs $loop rst
+  if $differs eq 0
+    let reset_pm_deg = margin
+    echo "reset_pm_deg = $&reset_pm_deg"
+  end
+  strcmp differs $loop hold
+  if $differs eq 0
+    let holder_pm_deg = margin
+    echo "holder_pm_deg = $&holder_pm_deg"
   end
 end
 .endc

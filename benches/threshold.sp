@@ -18,6 +18,7 @@ rpulse pulse_s pulse 50
 cinj   pulse in 20f
 
 .control
+set check_at = 5.95u
 source benches/solve.ctl
 source benches/hold.ctl
 tran 5n 9.5u
