@@ -1,9 +1,9 @@
 * decay: time constant of the reset loop after a 2000 e pulse, from the preamplifier output
-.param cdet=3p ileak=0 qe=2000
+.param cdet=3p ileak=0 qe=2000 gmin_shunt=1e-15
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/start.spice
-.option gmin=1e-15 num_threads=1
+.option gmin={gmin_shunt} num_threads=1
 
 xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
 

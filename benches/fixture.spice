@@ -3,7 +3,11 @@
 .param vref_v=0.9 vref_sh_v=0.5 vth_v=0.5065
 .param ibias_pre_i=10u irst_i=0.8n ibias_sh_i=2u ibias_cmp_i=2u
 
-vsupply vdd 0 {vdd}
+* trim: what inull carries beyond the dark current, the residual of a channel trim
+.param trim=0
+
+* The supply is a PWL that stays at vdd, so that a deck can step it with alter.
+vsupply vdd 0 pwl(0 {vdd} 1 {vdd})
 
 * A loose vntol leaves the slow nodes of the preamplifier (its 120 us load-gate
 * filter, the 200 us reset loop) a fraction of a millivolt off their DC values,
@@ -19,7 +23,7 @@ vsupply vdd 0 {vdd}
 * detector
 cdet  in 0 {cdet}
 ileak vdd in {ileak}
-inull vdd inull {ileak}
+inull vdd inull {ileak+trim}
 
 * references through their source impedance
 vref_src    vref_s    0 {vref_v}
