@@ -4,8 +4,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt_1v80_27C
 PYTHON_EXE ?= /opt/eda/bin/python3
+RECORDS := signoff/records/channel.toml
+COMMIT   = $(shell git rev-parse --short HEAD)
+LOCKED  := tt_1v80_27C ss_1v62_0C ff_1v98_70C
 
-.PHONY: test unit layout signoff pending main plot clean
+.PHONY: test unit layout signoff pending main plot clean crossings records
 
 test: unit layout signoff pending
 
@@ -34,6 +37,34 @@ main:
 
 plot:
 	python3 doc/plot_pulses.py doc/pulses.png
+
+# Every row at the three locked corners and the five crossings. Rows that miss
+# are part of the record, so a miss does not stop the table.
+crossings: layout
+	signoff run $(RECORDS) --only spec || echo "signoff: some rows missed at the crossings; see the table"
+	python3 tools/records.py table build/signoff/records/spec/values.csv \
+	  build/signoff/records/spec/table.md $(COMMIT) > doc/corners_table.rst
+
+# Records of the design review, each summarised in build/records/*.txt
+records: layout
+	mkdir -p build/records
+	for current in 200p 1n; do \
+	  signoff sim $(RECORDS) leakage --corner tt_1v80_27C --samples 30 --at ileak=$$current \
+	    --out build/records/leakage_$$current > build/records/leakage_$$current.log || exit 1; \
+	  python3 tools/records.py yield build/records/leakage_$$current leakage baseline_shift_mv 50 500 \
+	    | tee build/records/leakage_$$current.txt || exit 1; \
+	done
+	for corner in $(LOCKED); do \
+	  signoff sim $(RECORDS) decay --corner $$corner --at gmin_shunt=1e-12,1e-15 \
+	    --out build/records/decay_$$corner | grep '^decay' | tee build/records/decay_$$corner.txt || exit 1; \
+	done
+	signoff sim $(RECORDS) leakage --corner ff_1v98_70C --at ileak=0,200p,1n --at trim=3.5p,-3.5p \
+	  --out build/records/leakage_trim | grep '^leakage' | tee build/records/leakage_trim.txt
+	for corner in $(LOCKED); do \
+	  signoff sim $(RECORDS) supply --corner $$corner --out build/records/supply_$$corner > /dev/null || exit 1; \
+	  grep -h '^step\|not come' build/records/supply_$$corner/spec/supply/$$corner/run.log \
+	    | tee build/records/supply_$$corner.txt; \
+	done
 
 clean:
 	rm -rf build

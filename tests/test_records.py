@@ -1,0 +1,94 @@
+import pathlib
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools"))
+import records
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "records"
+
+
+class FigureInLog(unittest.TestCase):
+    def test_known_value(self):
+        log = "op done\nbaseline_shift_mv = 47.086\nngspice-45 done\n"
+        self.assertEqual(records.figure_in_log(log, "baseline_shift_mv"), 47.086)
+
+    def test_other_names_are_not_taken(self):
+        log = "baseline_shift = 1\nbaseline_shift_mv = 2.5\n"
+        self.assertEqual(records.figure_in_log(log, "baseline_shift_mv"), 2.5)
+
+    def test_missing_garbled_or_repeated_fails(self):
+        for log in ["", "baseline_shift_mv = nan?\n", "baseline_shift_mv = 1\nbaseline_shift_mv = 2\n"]:
+            with self.subTest(log=log):
+                with self.assertRaises(records.RecordError):
+                    records.figure_in_log(log, "baseline_shift_mv")
+
+
+class SampleFigures(unittest.TestCase):
+    def folder(self, logs):
+        top = tempfile.TemporaryDirectory()
+        self.addCleanup(top.cleanup)
+        for run, text in logs.items():
+            path = pathlib.Path(top.name) / "spec" / "leakage" / run
+            path.mkdir(parents=True)
+            if text is not None:
+                (path / "run.log").write_text(text)
+        return top.name
+
+    def test_samples_are_read_and_the_nominal_run_is_not(self):
+        folder = self.folder({"tt_ileak_1n": "x_mv = 3\n", "tt_ileak_1n_sample_1": "x_mv = 900\n",
+                              "tt_ileak_1n_sample_12": "x_mv = 17.5\n"})
+        self.assertEqual(records.sample_figures(folder, "leakage", "x_mv"), {1: 900.0, 12: 17.5})
+
+    def test_a_sample_without_its_log_or_figure_fails(self):
+        for logs in [{"tt_sample_1": "x_mv = 1\n", "tt_sample_2": None},
+                     {"tt_sample_1": "x_mv = 1\n", "tt_sample_2": "operating point off\n"},
+                     {"tt": "x_mv = 1\n"}]:
+            with self.subTest(logs=logs):
+                with self.assertRaises(records.RecordError):
+                    records.sample_figures(self.folder(logs), "leakage", "x_mv")
+
+    def test_missing_folder_fails(self):
+        with self.assertRaises(records.RecordError):
+            records.sample_figures("/nonexistent/records", "leakage", "x_mv")
+
+
+class MismatchYield(unittest.TestCase):
+    def test_counts_and_worst_in_both_orders(self):
+        for values in [{1: 3.0, 2: 900.0, 3: 60.0, 4: 49.9}, {4: 49.9, 3: 60.0, 2: 900.0, 1: 3.0}]:
+            with self.subTest(values=values):
+                summary = records.mismatch_yield(values, 50, 500)
+                self.assertEqual((summary["within"], summary["railed"], summary["between"]), (2, 1, 1))
+                self.assertEqual((summary["worst_sample"], summary["worst"]), (2, 900.0))
+
+    def test_limit_above_rail_fails(self):
+        with self.assertRaises(records.RecordError):
+            records.mismatch_yield({1: 1.0}, 500, 50)
+
+
+class CornerTable(unittest.TestCase):
+    def test_every_value_lands_under_its_corner(self):
+        text = records.corner_table((CASES / "values.csv").read_text(), (CASES / "table.md").read_text(), "abc1234")
+        lines = text.splitlines()
+        self.assertIn("commit abc1234", lines[0])
+        gain = lines.index("   * - gain")
+        self.assertEqual(lines[gain + 1:gain + 4], ["     - mV/ke", "     - 34.66", "     - 29.88"])
+        leakage = lines.index("   * - leakage")
+        self.assertEqual(lines[leakage + 2:leakage + 4], ["     - 4.351, 3.156", "     - 1.469"])
+        self.assertIn("     - met on the schematic", lines)
+
+    def test_garbled_inputs_fail(self):
+        good_values = (CASES / "values.csv").read_text()
+        good_table = (CASES / "table.md").read_text()
+        for values, table in [("name,value\ngain,1\n", good_table), ("", good_table),
+                              (good_values.replace("34.6631", "n/a"), good_table),
+                              (good_values, "no table here\n"),
+                              (good_values, good_table.replace("| met on the schematic |", "|"))]:
+            with self.subTest(values=values[:20], table=table[:20]):
+                with self.assertRaises(records.RecordError):
+                    records.corner_table(values, table, "abc1234")
+
+
+if __name__ == "__main__":
+    unittest.main()
