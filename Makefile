@@ -1,5 +1,8 @@
 # PET readout channel: tests, layout, sign-off and the main job
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt_1v80_27C
