@@ -67,6 +67,24 @@ class MismatchYield(unittest.TestCase):
             records.mismatch_yield({1: 1.0}, 500, 50)
 
 
+class Margin(unittest.TestCase):
+    def test_window_takes_the_nearer_edge_either_way(self):
+        self.assertAlmostEqual(records.margin_pct("at least 29.75, at most 40.25", 30.8, 38.0), 10.0)
+        self.assertAlmostEqual(records.margin_pct("at least 29.75, at most 40.25", 32.0, 39.2), 10.0)
+
+    def test_one_sided_limits(self):
+        self.assertAlmostEqual(records.margin_pct("at most 50", 1.0, 45.0), 10.0)
+        self.assertAlmostEqual(records.margin_pct("at least 45", 49.5, 90.0), 10.0)
+        self.assertLess(records.margin_pct("at most 280", 200.0, 300.0), 0)
+        self.assertIsNone(records.margin_pct("at most 0", 0.0, 0.0))
+
+    def test_unreadable_limits_fail(self):
+        for limit in ["", "about 5", "at least 40, at most 30"]:
+            with self.subTest(limit=limit):
+                with self.assertRaises(records.RecordError):
+                    records.margin_pct(limit, 1.0, 2.0)
+
+
 class CornerTable(unittest.TestCase):
     def test_every_value_lands_under_its_corner(self):
         text = records.corner_table((CASES / "values.csv").read_text(), (CASES / "table.md").read_text(), "abc1234")
@@ -77,6 +95,8 @@ class CornerTable(unittest.TestCase):
         leakage = lines.index("   * - leakage")
         self.assertEqual(lines[leakage + 2:leakage + 4], ["     - 4.351, 3.156", "     - 1.469"])
         self.assertIn("     - met on the schematic", lines)
+        gain_status = lines.index("   * - Shaped peak gain")
+        self.assertEqual(lines[gain_status + 4], "     - 1.2")
 
     def test_garbled_inputs_fail(self):
         good_values = (CASES / "values.csv").read_text()

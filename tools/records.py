@@ -77,8 +77,27 @@ def read_values(text):
     return rows
 
 
+LIMIT_TEXT = re.compile(r"^(?:at least (?P<low>[-\d.e+]+))?(?:, )?(?:at most (?P<high>[-\d.e+]+))?$")
+
+
+def margin_pct(limit, least, greatest):
+    """Distance of the nearer extreme from its limit: share of the window, or of a one-sided limit."""
+    match = LIMIT_TEXT.match(limit)
+    if not match or not (match.group("low") or match.group("high")):
+        raise RecordError(f"limit {limit!r} is not 'at least A', 'at most B' or both")
+    low = float(match.group("low")) if match.group("low") else None
+    high = float(match.group("high")) if match.group("high") else None
+    if low is not None and high is not None:
+        if high <= low:
+            raise RecordError(f"limit {limit!r} has an empty window")
+        return 100 * min(least - low, high - greatest) / (high - low)
+    if high is not None:
+        return 100 * (high - greatest) / abs(high) if high else None
+    return 100 * (least - low) / abs(low) if low else None
+
+
 def read_status(text):
-    """{row description: (limit, status)} from signoff's table.md."""
+    """{row description: (limit, least, greatest, status)} from signoff's table.md."""
     status = {}
     lines = [line for line in text.splitlines() if line.startswith("|")]
     if len(lines) < 3 or not lines[0].startswith("| Row | Limit |"):
@@ -87,7 +106,7 @@ def read_status(text):
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if len(cells) != 8:
             raise RecordError(f"table.md line with {len(cells)} cells: {line}")
-        status[cells[0]] = (cells[1], cells[7])
+        status[cells[0]] = (cells[1], cells[5], cells[6], cells[7])
     return status
 
 
@@ -121,9 +140,18 @@ def corner_table(values_text, table_text, commit):
         for corner in corners:
             lines.append("     - " + ", ".join(cells.get((name, corner), [])))
     status = read_status(table_text)
-    lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit", "     - Status"]
-    for description, (limit, state) in status.items():
-        lines += [f"   * - {description}", f"     - {limit}", f"     - {state}"]
+    lines += ["", ".. list-table::", "   :header-rows: 1", "",
+              "   * - Row", "     - Limit", "     - Least", "     - Greatest", "     - Margin %", "     - Status"]
+    for description, (limit, least, greatest, state) in status.items():
+        margin = ""
+        if least and greatest:
+            try:
+                share = margin_pct(limit, float(least), float(greatest))
+                margin = "" if share is None else f"{share:.1f}"
+            except ValueError:
+                raise RecordError(f"table.md gives {description!r} as {least!r} to {greatest!r}")
+        lines += [f"   * - {description}", f"     - {limit}", f"     - {least}", f"     - {greatest}",
+                  f"     - {margin}", f"     - {state}"]
     return "\n".join(lines) + "\n"
 
 
