@@ -7,7 +7,7 @@
 .param trim=0
 
 * The supply is a PWL that stays at vdd, so that a deck can step it with alter.
-vsupply vdd 0 pwl(0 {vdd} 1 {vdd})
+vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
 * A loose vntol leaves the slow nodes of the preamplifier (its 120 us load-gate
 * filter, the 200 us reset loop) a fraction of a millivolt off their DC values,
