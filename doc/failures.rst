@@ -151,3 +151,21 @@ Ramp read as hysteresis
    a comparator with no hysteresis could still pass a 2 mV floor. Fixed with a
    0.04 mV/us ramp and a 3 mV floor; the planted fault with equal loads reads
    0.08 mV.
+
+Singular matrix with the series Cf
+   With Cf built as five 100 fF units in series, the four inner nodes of the
+   string have no DC path, and every operating point ended in a singular matrix
+   and the transient fallback. On silicon those nodes simply keep their charge.
+   Fixed with ``rshunt=1e15`` in the fixture, which leaves under a femtoampere
+   at any node of the channel.
+
+Supply as a PWL source
+   The supply bench needs a PWL source on ``vdd`` to step it. Written as
+   ``pwl(...)`` alone, the source moved the solver's path and the operating point
+   at ff_1v98_70C was lost in the gain and leakage benches. Fixed by giving the
+   source its ``dc`` value beside the waveform.
+
+Negative steps read as subtractions
+   ``compose steps values 1m -1m`` reads the minus sign as a subtraction and
+   makes one value of two, so half the supply cases did not run. The sign is now
+   a vector of its own.
