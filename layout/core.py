@@ -361,25 +361,29 @@ def resistor(name, width, total, longest, net_a, net_b, pitch=None):
     return dev
 
 
-def mim(name, width, length, strip=False, top_pad=False):
-    """cap_mim_m3_1: bottom plate in met3, capm and the top plate in met4.
+def mim(name, width, length, tab=False, top_pad=False):
+    """cap_mim_m3_1: bottom plate in met3, capm, and a small met4 contact to
+    the top plate at its right edge.
 
-    strip adds a contact strip left of the bottom plate for the top plate of
-    the unit before; top_pad brings the top plate down to a met3 pad on the left.
+    Magic counts met4 over the plate as met4 to met3 capacitance in parallel
+    with the device, so the top plate is reached by a small pad rather than a
+    met4 plate. tab adds a contact tab left of the bottom plate for the top
+    plate of the unit before; top_pad brings the top plate to a met3 pad on the left.
     """
     dev = Dev(name)
+    mid = length / 2
     dev.rect("capm", 0, 0, width, length)
-    dev.rect("met3", -1.8 if strip else -0.2, -0.2, width + 0.2, length + 0.2)
-    cuts(dev, "via3", 0.2, 0.2, width - 0.2, length - 0.2, 0.2, 0.2)
-    dev.rect("met4", 0.1, 0.1, width - 0.1, length - 0.1)
-    if strip:
-        cuts(dev, "via3", -1.7, length / 2 - 1.0, -0.9, length / 2 + 1.0, 0.2, 0.2)
+    dev.rect("met3", -0.2, -0.2, width + 0.2, length + 0.2)
+    cuts(dev, "via3", width - 0.9, mid - 0.5, width - 0.2, mid + 0.5, 0.2, 0.2)
+    dev.rect("met4", width - 1.0, mid - 0.6, width - 0.1, mid + 0.6)
+    if tab:
+        dev.rect("met3", -1.8, mid - 0.6, -0.2, mid + 0.6)
+        cuts(dev, "via3", -1.7, mid - 0.5, -0.9, mid + 0.5, 0.2, 0.2)
     if top_pad:
-        dev.rect("met4", -2.7, length / 2 - 0.6, 0.5, length / 2 + 0.6)
-        dev.rect("met3", -2.7, length / 2 - 0.6, -1.9, length / 2 + 0.6)
-        cuts(dev, "via3", -2.6, length / 2 - 0.5, -2.0, length / 2 + 0.5, 0.2, 0.2)
-    dev.width_cap = width
-    dev.length_cap = length
+        cuts(dev, "via3", 0.2, mid - 0.5, 0.9, mid + 0.5, 0.2, 0.2)
+        dev.rect("met4", -2.7, mid - 0.6, 1.0, mid + 0.6)
+        dev.rect("met3", -2.7, mid - 0.6, -1.9, mid + 0.6)
+        cuts(dev, "via3", -2.6, mid - 0.5, -2.0, mid + 0.5, 0.2, 0.2)
     return dev
 
 
@@ -520,15 +524,17 @@ def main(path):
     # row 1: Cf as five units in series and the test capacitor
     cf_w, cf_l = MIMS["core.XCF"]
     ct_w, ct_l = MIMS["core.XCT"]
-    x_cf1 = 66.0
+    # XCF1 and XCT sit at the right end of the in trunk, so that the trunk ends
+    # short of the units that carry the inner nodes and pre_out
+    x_cf1 = 89.0
     xct = at(mim("XCT", ct_w, ct_l), x_cf1 - 5.0, 0)
     units = []
     for k in range(5):
-        units.append(at(mim("XCF%d" % (k + 1), cf_w, cf_l, strip=k > 0), x_cf1 + k * 10.2, 0))
+        units.append(at(mim("XCF%d" % (k + 1), cf_w, cf_l, tab=k > 0), x_cf1 + k * 10.2, 0))
     for k in range(4):
         x0 = units[k].ox + cf_w - 0.1
         x1 = units[k + 1].ox - 0.8
-        routing.wires.rect("met4", x0, cf_l / 2 - 1.1, x1, cf_l / 2 + 1.1)
+        routing.wires.rect("met4", x0, cf_l / 2 - 0.6, x1, cf_l / 2 + 0.6)
     for k, unit in enumerate(units):
         routing.keepout.append((unit.ox - 1.8 - 1.34, -1.34, unit.ox + cf_w + 1.34, cf_l + 1.34,
                                 ("in",) if k == 0 else ()))
@@ -654,7 +660,7 @@ def main(path):
     row5_top = max(xrf.top(), xmc.top())
 
     b5 = row5_top + 1.0
-    b5_top = routing.band("B5", b5, ["vss", "vdd", "shift_gate", "shift_diode"])
+    b5_top = routing.band("B5", b5, ["vdd", "shift_gate", "shift_diode"])
 
     # row 6: shift diode filter, its MOS capacitor and the diode load
     wf, length, count = fingers("pre.XMS")
@@ -772,8 +778,7 @@ def main(path):
     # spines
     x_spine = max(d.right() for d in placed) + 3.0
     spines = [
-        ("vss", [("B1", "vss"), ("B1", "vss2"), ("B2", "vss"), ("B3", "vss"), ("B4", "vss"), ("B5", "vss"),
-                 ("B6", "vss")]),
+        ("vss", [("B1", "vss"), ("B1", "vss2"), ("B2", "vss"), ("B3", "vss"), ("B4", "vss"), ("B6", "vss")]),
         ("vdd", [("B2", "vdd"), ("B5", "vdd"), ("B6", "vdd")]),
         ("shift_gate", [("B2", "shift_gate"), ("B5", "shift_gate"), ("B6", "shift_gate")]),
         ("shift_diode", [("B5", "shift_diode"), ("B6", "shift_diode")]),
@@ -784,6 +789,12 @@ def main(path):
 
     routing.check()
     routing.finish()
+    if "--report" in sys.argv:
+        for dev in placed:
+            print("%-12s x %8.2f .. %8.2f  y %8.2f .. %8.2f" % (dev.name, dev.ox + dev.bbox()[0], dev.right(),
+                                                             dev.oy + dev.bbox()[1], dev.top()))
+        for (band, track), (x0, x1) in sorted(routing.trunks.items()):
+            print("trunk %s %-12s %8.2f .. %8.2f" % (band, track, x0, x1))
 
     # port labels on the trunks, pre_out and test on their top plates
     labels = []
@@ -791,8 +802,8 @@ def main(path):
                       ("vref", "B2"), ("ibias_pre", "B3"), ("irst", "B2"), ("aux", "B6"), ("cas", "B2")):
         x0, x1 = routing.trunks[(band, net)]
         labels.append((net, "met4", x0, routing.track_y(band, net)))
-    labels.append(("pre_out", "met4", units[4].ox + cf_w / 2, cf_l / 2))
-    labels.append(("test", "met4", xct.ox + ct_w / 2, ct_l / 2))
+    labels.append(("pre_out", "met4", units[4].ox + cf_w - 0.55, cf_l / 2))
+    labels.append(("test", "met4", xct.ox + ct_w - 0.55, ct_l / 2))
 
     write(path, placed + [routing.wires], labels)
 

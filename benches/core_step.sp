@@ -1,0 +1,87 @@
+* core_step: preamplifier output step per 1000 e, core alone with the shaper's input as its load
+.param cdet=3p qe=1000 in_start=0.83 pre_start=0.9
+.include $ROOT/cells/core.spice
+.option gmin=1e-15 num_threads=1
+
+* The tight vntol needs cshunt for the transient operating point (see the
+* channel fixture). The inner nodes of the series Cf have no DC path, so every
+* node gets 1e15 ohm to ground.
+.option vntol=1e-9 cshunt=1e-18 rshunt=1e15
+
+vsupply vdd 0 {vdd}
+
+* pre_amp, rst_sense and aux are joined here as the channel joins them
+xcore vdd 0 in pre_out pre_out pre_out test vref ibias_pre irst cas cas core
+
+* detector, references and bias currents
+cdet      in 0 {cdet}
+vref_src  vref_s 0 0.9
+rref      vref_s vref 10k
+vtest     test 0 0
+ibias_pre vdd ibias_pre 10u
+irst      vdd irst 0.8n
+
+* shaper input: R_i and Cs2 to ground
+xri  pre_out ri_mid 0 sky130_fd_pr__res_high_po W=0.35 L=540
+xcs2 ri_mid 0 sky130_fd_pr__cap_mim_m3_1 W=24.88 L=24.88
+
+* 1000 e through a bench capacitor of 20 fF, 20 ns edge behind 50 ohm
+vpulse pulse_s 0 PWL(0 0 6u 0 6.02u {qe*1.602177e-19/20f})
+rpulse pulse_s pulse 50
+cinj   pulse in 20f
+
+.nodeset v(in)=0.83 v(pre_out)=0.9 v(cas)=0.52
+.nodeset v(xcore.xpre.input_drain)=1.49 v(xcore.xpre.load_gate)=1.0
+.nodeset v(xcore.xrst.tail)=1.45 v(xcore.xrst.m1)=0.19 v(xcore.xrst.ptail_g)=1.26
+.ic v(in)={in_start} v(pre_out)={pre_start}
+
+.control
+* The reset loop leaves in to picoamperes, and ngspice can land with the
+* preamplifier at a rail, so the solve is repeated with other settings.
+op
+set tries = 0
+repeat 3
+  if abs(v(pre_out) - v(vref)) gt 0.05
+    if $tries eq 0
+      set vntol = 1e-6
+    end
+    if $tries eq 1
+      set noopiter
+    end
+    if $tries eq 2
+      set vntol = 1e-9
+    end
+    op
+  end
+  let next = $tries + 1
+  set tries = "$&next"
+end
+let pre_err = abs(v(pre_out) - v(vref))
+if pre_err gt 0.05
+  echo "operating point off: pre_out $&pre_err V from vref"
+  quit 1
+end
+
+* the transient starts with in and pre_out held at the operating point
+let in_op = v(in)
+let pre_op = v(pre_out)
+set pre_v = "$&pre_op"
+alterparam in_start = $&in_op
+alterparam pre_start = $&pre_op
+reset
+tran 2n 10u
+if abs(v(pre_out)[0] - $pre_v) gt 0.001
+  echo "the transient started off its operating point"
+  quit 1
+end
+
+* Cs2 charges through R_i with about 0.7 us, so the step is read 2 us after the
+* charge, where the reset decay has taken less than 1% of it.
+meas tran base avg v(pre_out) from=5.5u to=6u
+meas tran settled avg v(pre_out) from=7.9u to=8.1u
+let before = $pre_v - base
+let step_mv_per_ke = (base - settled) * 1e3
+echo "pre_out drift before the charge = $&before V"
+echo "step_mv_per_ke = $&step_mv_per_ke"
+.endc
+.end
