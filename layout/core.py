@@ -526,7 +526,7 @@ def main(path):
     ct_w, ct_l = MIMS["core.XCT"]
     # XCF1 and XCT sit at the right end of the in trunk, so that the trunk ends
     # short of the units that carry the inner nodes and pre_out
-    x_cf1 = 89.0
+    x_cf1 = 117.5
     xct = at(mim("XCT", ct_w, ct_l), x_cf1 - 5.0, 0)
     units = []
     for k in range(5):
@@ -581,22 +581,36 @@ def main(path):
                       {"ptail_g": [("top", 0)]}, {"vdd": ("below", 0), "ptail_g": ("below", 1), "tail": ("below", 2)},
                       "vdd", taps=("R",))
 
+    # The aux mirror sits beside XMA, because aux_mirror is the high-impedance
+    # node inside the cascode's loop and a long wire there costs phase margin.
+    wf, length, _ = fingers("pre.XMN1")
+    xmn1 = mos("pre.XMN1", "n", wf, length, ["aux_mirror"], ["aux_n1", "aux_mirror"], {"aux_mirror": [("top", 0)]},
+               {"aux_n1": ("in", 0.2), "vss": ("in", 0.5), "aux_mirror": ("in", 0.8)}, "vss")
+    xmn2 = mos("pre.XMN2", "n", wf, length, ["aux_mirror"], ["aux_n2", "aux"], {"aux_mirror": [("top", 0)]},
+               {"aux_n2": ("in", 0.2), "vss": ("in", 0.5), "aux": ("in", 0.8)}, "vss")
+    xrn1 = resistor("pre.XRN1", RESISTORS["pre.XRN1"][0], RESISTORS["pre.XRN1"][1], 16, "aux_n1", "vss")
+    xrn2 = resistor("pre.XRN2", RESISTORS["pre.XRN2"][0], RESISTORS["pre.XRN2"][1], 16, "aux_n2", "vss")
+
     y2 = b1_top + 1.0 + 2.0
     at(xm2[0], 0.0, y2)
     at(xm1, 10.7, y2)
     at(xm2[1], 28.5, y2)
     at(xma, 37.0, y2)
     guard = at(ring("guard", -2.2, -1.9, 45.0, 22.0), 0.0, y2)
-    at(dummy_l, 48.0, y2)
-    at(mirror, 48.0 + dummy_l.bbox()[2] + 0.6, y2)
+    at(xmn1, 47.5, y2)
+    at(xrn1, xmn1.right() + 2.0, y2)
+    at(xmn2, xrn1.right() + 2.0, y2)
+    at(xrn2, xmn2.right() + 2.0, y2)
+    at(dummy_l, xrn2.right() + 3.0, y2)
+    at(mirror, dummy_l.ox + dummy_l.bbox()[2] + 0.6, y2)
     at(dummy_r, mirror.ox + mirror.bbox()[2] + 0.6, y2)
     at(pair, dummy_r.ox + dummy_r.bbox()[2] + 3.0, y2)
     at(tail_mirror, pair.ox + 14.3, y2)
-    row2_top = max(d.top() for d in placed[-10:])
+    row2_top = max(d.top() for d in placed[-14:])
 
     b2 = row2_top + 1.0
-    b2_top = routing.band("B2", b2, ["vss", "vdd", "input_drain", "cas", "aux_mirror", "shift_gate", "pre_amp",
-                                     "m1", "tail", "vref", "rst_sense", "ptail_g", "irst"])
+    b2_top = routing.band("B2", b2, ["vss", "vdd", "input_drain", "cas", "aux_mirror", "aux_n1", "aux_n2", "aux",
+                                     "shift_gate", "pre_amp", "m1", "tail", "vref", "rst_sense", "ptail_g", "irst"])
 
     # row 3: load cascode, irst divider, bias resistors
     wf, length, count = fingers("pre.XM3")
@@ -679,7 +693,7 @@ def main(path):
 
     b6 = row6_top + 1.0
     b6_top = routing.band("B6", b6, ["vss", "vdd", "shift_gate", "shift_diode", "ref_source", "aux_source",
-                                     "aux", "aux_mirror", "aux_n1", "aux_n2"])
+                                     "aux"])
 
     # row 7: auxiliary amplifier
     wf, length, count = fingers("pre.XMR")
@@ -688,13 +702,6 @@ def main(path):
     wf, length, count = fingers("pre.XMP")
     xmp = mos("pre.XMP", "p", wf, length, ["shift_gate"] * count, alternate(count, "aux_source", "aux"),
               {"shift_gate": [("top", 0)]}, {"aux_source": ("in", 0.3), "aux": ("in", 0.7)}, "aux_source")
-    wf, length, _ = fingers("pre.XMN1")
-    xmn1 = mos("pre.XMN1", "n", wf, length, ["aux_mirror"], ["aux_n1", "aux_mirror"], {"aux_mirror": [("top", 0)]},
-               {"aux_n1": ("in", 0.2), "vss": ("in", 0.5), "aux_mirror": ("in", 0.8)}, "vss")
-    xmn2 = mos("pre.XMN2", "n", wf, length, ["aux_mirror"], ["aux_n2", "aux"], {"aux_mirror": [("top", 0)]},
-               {"aux_n2": ("in", 0.2), "vss": ("in", 0.5), "aux": ("in", 0.8)}, "vss")
-    xrn1 = resistor("pre.XRN1", *RESISTORS["pre.XRN1"], "aux_n1", "vss")
-    xrn2 = resistor("pre.XRN2", *RESISTORS["pre.XRN2"], "aux_n2", "vss")
     xrr = resistor("pre.XRR", *RESISTORS["pre.XRR"], "vdd", "ref_source")
     xrp = resistor("pre.XRP", *RESISTORS["pre.XRP"], "vdd", "aux_source")
     cc_w, cc_l = MIMS["pre.XCC"]
@@ -704,11 +711,7 @@ def main(path):
     at(xmr, xrr.right() + 2.5, y7 + 0.5)
     at(xrp, xmr.right() + 2.5, y7)
     at(xmp, xrp.right() + 2.5, y7 + 0.5)
-    at(xmn1, xmp.right() + 2.5, y7 + 0.5)
-    at(xrn1, xmn1.right() + 2.0, y7)
-    at(xmn2, xrn1.right() + 2.0, y7 + 0.5)
-    at(xrn2, xmn2.right() + 2.0, y7)
-    at(xcc, xrn2.right() + 5.0, y7 + 0.5)
+    at(xcc, xmp.right() + 5.0, y7 + 0.5)
     routing.keepout.append((xcc.ox - 1.34, xcc.oy - 1.34, xcc.ox + cc_w + 1.34, xcc.oy + cc_l + 1.34,
                             ("aux", "vss")))
 
@@ -721,6 +724,13 @@ def main(path):
         (xm2[1], "input_drain", "B2", -0.51), (xm2[1], "pre_amp", "B2", 1.5), (xm2[1], "cas", "B2", 3.0),
         (xma, "input_drain", "B2", 0.5), (xma, "aux_mirror", "B2", 2.0), (xma, "shift_gate", "B2", 3.5),
         (guard, "vss", "B2", -1.4),
+        # row 2, aux mirror
+        (xmn1, "aux_n1", "B2", 0.18), (xmn1, "vss", "B2", 1.3), (xmn1, "aux_mirror", "B2", 2.5),
+        (xmn1, "aux_mirror", "B2", 4.54),
+        (xrn1, "aux_n1", "B2", xrn1.term["aux_n1"]), (xrn1, "vss", "B2", xrn1.term["vss"]),
+        (xmn2, "aux_n2", "B2", 0.18), (xmn2, "vss", "B2", 1.3), (xmn2, "aux_mirror", "B2", 2.5),
+        (xmn2, "aux", "B2", 4.54),
+        (xrn2, "aux_n2", "B2", xrn2.term["aux_n2"]), (xrn2, "vss", "B2", xrn2.term["vss"]),
         # row 2, reset mirror, pair and tail mirror
         (dummy_l, "vss", "B2", 3.0), (dummy_r, "vss", "B2", 3.0),
         (mirror, "m1", "B2", 3.0), (mirror, "m1", "B2", 0.18), (mirror, "vss", "B2", 6.54),
@@ -753,12 +763,6 @@ def main(path):
         (xmr, "ref_source", "B6", -0.51), (xmr, "shift_diode", "B6", 2.0),
         (xrp, "vdd", "B6", xrp.term["vdd"]), (xrp, "aux_source", "B6", xrp.term["aux_source"]),
         (xmp, "aux_source", "B6", -0.51), (xmp, "aux", "B6", 2.0), (xmp, "shift_gate", "B6", 3.5),
-        (xmn1, "aux_n1", "B6", 0.18), (xmn1, "vss", "B6", 1.3), (xmn1, "aux_mirror", "B6", 2.5),
-        (xmn1, "aux_mirror", "B6", 4.54),
-        (xrn1, "aux_n1", "B6", xrn1.term["aux_n1"]), (xrn1, "vss", "B6", xrn1.term["vss"]),
-        (xmn2, "aux_n2", "B6", 0.18), (xmn2, "vss", "B6", 1.3), (xmn2, "aux_mirror", "B6", 2.5),
-        (xmn2, "aux", "B6", 4.54),
-        (xrn2, "aux_n2", "B6", xrn2.term["aux_n2"]), (xrn2, "vss", "B6", xrn2.term["vss"]),
     ]
     del up, down
     for dev, net, bands, lx in drops:
@@ -782,7 +786,7 @@ def main(path):
         ("vdd", [("B2", "vdd"), ("B5", "vdd"), ("B6", "vdd")]),
         ("shift_gate", [("B2", "shift_gate"), ("B5", "shift_gate"), ("B6", "shift_gate")]),
         ("shift_diode", [("B5", "shift_diode"), ("B6", "shift_diode")]),
-        ("aux_mirror", [("B2", "aux_mirror"), ("B6", "aux_mirror")]),
+        ("aux", [("B2", "aux"), ("B6", "aux")]),
     ]
     for k, (net, tracks) in enumerate(spines):
         routing.spine(net, x_spine + k * TRACK, tracks)
