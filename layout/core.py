@@ -161,8 +161,7 @@ def contact_column(dev, xc, y0, y1):
     return ly0 - 0.03, ly1 + 0.03
 
 
-def mos(name, kind, wf, length, gates, strips, gate_at, bar_at, body, taps=("L", "R"),
-        strap_gates=False):
+def mos(name, kind, wf, length, gates, strips, gate_at, bar_at, body, taps=("L", "R")):
     """A MOS row of vertical fingers on one diffusion.
 
     gates: net of each finger; strips: net of each diffusion strip (None for an
@@ -224,12 +223,7 @@ def mos(name, kind, wf, length, gates, strips, gate_at, bar_at, body, taps=("L",
             mcons(dev, bx0 + 0.06, y0, bx1 - 0.06, y1)
             dev.rect("met1", bx0, y0 - 0.06, bx1, y1 + 0.06)
             via1s(dev, bx0 + 0.1, y0 - 0.06 + 0.07, bx1 - 0.1, y1 + 0.06 - 0.07)
-            yc = (y0 + y1) / 2
-            if strap_gates:
-                dev.bars.setdefault(net, [])
-                dev.gate_bar = dev.__dict__.get("gate_bar", []) + [(bx0, bx1, yc)]
-            else:
-                dev.bar(net, bx0, bx1, yc)
+            dev.bar(net, bx0, bx1, (y0 + y1) / 2)
 
     # diffusion strips and tap columns, each a column of contacts to met1
     columns = []
@@ -287,20 +281,6 @@ def mos(name, kind, wf, length, gates, strips, gate_at, bar_at, body, taps=("L",
                 dev.rect("tap", xc - tap_w / 2, ry1 - 0.01, xc + tap_w / 2, tap_y0 + 0.01)
                 dev.rect("li", xc - 0.085, ry0 + 0.085, xc + 0.085, tap_y0 + 0.3)
 
-    # the input device's gate bars joined at both ends
-    if strap_gates:
-        bars = dev.gate_bar
-        sx0 = min(b[0] for b in bars)
-        sx1 = max(b[1] for b in bars)
-        left = -0.34 - tap_w - 1.0 if "L" in taps else -1.0
-        right = x_end + 0.34 + tap_w + 1.0 if "R" in taps else x_end + 1.0
-        ys = [b[2] for b in bars]
-        net = gates[0]
-        for x0, x1, yc in bars:
-            dev.bar(net, left - 0.2, right + 0.2, yc)
-        dev.rect("met2", left - 0.2, min(ys) - BAR / 2, left + 0.2, max(ys) + BAR / 2)
-        dev.rect("met2", right - 0.2, min(ys) - BAR / 2, right + 0.2, max(ys) + BAR / 2)
-        del sx0, sx1
 
     if kind == "p":
         tx0 = -0.34 - tap_w if "L" in taps else 0
@@ -399,6 +379,20 @@ def stack(name, parts):
     return dev
 
 
+def tie(name, net, width=2.0):
+    """A substrate tap with a met2 bar, for a track that no device reaches."""
+    dev = Dev(name)
+    dev.rect("tap", 0, 0, width, 0.6)
+    dev.rect("psdm", -0.13, -0.13, width + 0.13, 0.73)
+    licons(dev, 0.2, 0.13, width - 0.2, 0.47)
+    dev.rect("li", 0.1, 0.05, width - 0.1, 0.55)
+    mcons(dev, 0.15, 0.12, width - 0.15, 0.48)
+    dev.rect("met1", 0.05, 0.02, width - 0.05, 0.58)
+    via1s(dev, 0.2, 0.2, width - 0.2, 0.4)
+    dev.bar(net, 0, width, 0.3)
+    return dev
+
+
 def ring(name, x0, y0, x1, y1, width=0.34):
     """p-tap guard ring with its contacts, tied to met1 all round."""
     dev = Dev(name)
@@ -414,8 +408,9 @@ def ring(name, x0, y0, x1, y1, width=0.34):
     for bx0, by0, bx1, by1 in ((x0, y0 + 0.6, x0 + width, y1 - 0.6), (x1 - width, y0 + 0.6, x1, y1 - 0.6)):
         cuts(dev, "licon", bx0 + 0.085, by0, bx1 - 0.085, by1, 0.17, 0.17)
         cuts(dev, "mcon", bx0 + 0.085, by0, bx1 - 0.085, by1, 0.17, 0.19)
-    via1s(dev, x0 + 0.6, y1 - width / 2 - 0.075, x0 + 2.6, y1 - width / 2 + 0.075)
-    dev.bar("vss", x0 + 0.5, x0 + 2.7, y1 - width / 2)
+    for xb, yc in ((x0 + 0.5, y1 - width / 2), (x1 - 2.7, y0 + width / 2)):
+        via1s(dev, xb + 0.1, yc - 0.075, xb + 2.1, yc + 0.075)
+        dev.bar("vss", xb, xb + 2.2, yc)
     return dev
 class Routing:
     """met3 drops from device bars to met4 trunks in the bands between rows,
@@ -539,6 +534,7 @@ def main(path):
         routing.keepout.append((unit.ox - 1.8 - 1.34, -1.34, unit.ox + cf_w + 1.34, cf_l + 1.34,
                                 ("in",) if k == 0 else ()))
     routing.keepout.append((xct.ox - 1.34, -1.34, xct.ox + ct_w + 1.34, ct_l + 1.34, ("in",)))
+    ground = at(tie("tie", "vss"), 10.0, 2.0)
     row1_top = cf_l + 0.2
 
     b1 = row1_top + 1.5
@@ -549,7 +545,7 @@ def main(path):
     wf, length, count = fingers("pre.XM1")
     xm1 = mos("pre.XM1", "p", wf, length, ["in"] * count, alternate(count, "vdd", "input_drain"),
               {"in": [("top", 0), ("bottom", 0)]}, {"vdd": ("in", 0.3), "input_drain": ("in", 0.7)},
-              "vdd", strap_gates=True)
+              "vdd")
     wf, length, count = fingers("pre.XM2")
     half = count // 2
     xm2 = [mos("pre.XM2" + side, "p", wf, length, ["cas"] * half, alternate(half, "input_drain", "pre_amp"),
@@ -720,10 +716,11 @@ def main(path):
     drops = [
         # row 2, input device and cascode
         (xm2[0], "input_drain", "B2", -0.51), (xm2[0], "pre_amp", "B2", 1.5), (xm2[0], "cas", "B2", 3.0),
-        (xm1, "in", "B1", 7.0), (xm1, "vdd", "B2", 2.0), (xm1, "input_drain", "B2", 4.0),
+        # two drops join the gate bars at both ends of every finger and take in down to B1
+        (xm1, "in", "B1", 7.0), (xm1, "in", "B1", 11.0), (xm1, "vdd", "B2", 2.0), (xm1, "input_drain", "B2", 4.0),
         (xm2[1], "input_drain", "B2", -0.51), (xm2[1], "pre_amp", "B2", 1.5), (xm2[1], "cas", "B2", 3.0),
         (xma, "input_drain", "B2", 0.5), (xma, "aux_mirror", "B2", 2.0), (xma, "shift_gate", "B2", 3.5),
-        (guard, "vss", "B2", -1.4),
+        (guard, "vss", "B2", -1.4), (guard, "vss", "B1", 43.4, "vss2"), (ground, "vss", "B1", 1.0),
         # row 2, aux mirror
         (xmn1, "aux_n1", "B2", 0.18), (xmn1, "vss", "B2", 1.3), (xmn1, "aux_mirror", "B2", 2.5),
         (xmn1, "aux_mirror", "B2", 4.54),
@@ -765,8 +762,8 @@ def main(path):
         (xmp, "aux_source", "B6", -0.51), (xmp, "aux", "B6", 2.0), (xmp, "shift_gate", "B6", 3.5),
     ]
     del up, down
-    for dev, net, bands, lx in drops:
-        routing.drop(dev, net, bands, lx)
+    for dev, net, bands, lx, *track in drops:
+        routing.drop(dev, net, bands, lx, *track)
 
     # capacitor plates
     routing.plate_drop("in", xct.ox + ct_w / 2, ct_l, "B1")
@@ -774,15 +771,17 @@ def main(path):
     routing.plate_drop("vss", xcc.ox + cc_w / 2, xcc.oy, "B6")
     routing.plate_drop("aux", xcc.ox - 2.3, xcc.oy + cc_l / 2, "B6")
 
-    # grounded tracks on both sides of in, a little longer than it
+    # grounded tracks on both sides of in, a little longer than it and no
+    # further, to keep metal away from the floating nodes of the Cf string
     x0, x1 = routing.trunks[("B1", "in")]
-    routing.reach("B1", "vss", x0 - 2.0)
-    routing.reach("B1", "vss2", x0 - 2.0)
+    for track in ("vss", "vss2"):
+        routing.reach("B1", track, x0 - 2.0)
+        routing.reach("B1", track, x1 + 2.0)
 
     # spines
     x_spine = max(d.right() for d in placed) + 3.0
     spines = [
-        ("vss", [("B1", "vss"), ("B1", "vss2"), ("B2", "vss"), ("B3", "vss"), ("B4", "vss"), ("B6", "vss")]),
+        ("vss", [("B2", "vss"), ("B3", "vss"), ("B4", "vss"), ("B6", "vss")]),
         ("vdd", [("B2", "vdd"), ("B5", "vdd"), ("B6", "vdd")]),
         ("shift_gate", [("B2", "shift_gate"), ("B5", "shift_gate"), ("B6", "shift_gate")]),
         ("shift_diode", [("B5", "shift_diode"), ("B6", "shift_diode")]),
