@@ -34,14 +34,14 @@ SIZES = {
 # most the given length, joined at their heads in li.
 RESISTORS = {
     "pre.XR4": (2, 6.8, 6.8),
-    "pre.XRC": (0.35, 24, 24),
-    "pre.XRB": (0.35, 21.5, 21.5),
+    "pre.XRC": (0.35, 24, 12),
+    "pre.XRB": (0.35, 21.5, 10.75),
     "pre.XRF": (0.35, 4300, 43),
     "pre.XRR": (0.5, 280, 40),
     "pre.XRX": (0.5, 600, 40),
     "pre.XRS": (0.35, 1080, 43.2),
-    "pre.XRN1": (0.35, 96, 32),
-    "pre.XRN2": (0.35, 96, 32),
+    "pre.XRN1": (0.35, 96, 16),
+    "pre.XRN2": (0.35, 96, 16),
     "pre.XRP": (0.5, 280, 40),
 }
 
@@ -584,15 +584,15 @@ def main(path):
                {"aux_n1": ("in", 0.2), "vss": ("in", 0.5), "aux_mirror": ("in", 0.8)}, "vss")
     xmn2 = mos("pre.XMN2", "n", wf, length, ["aux_mirror"], ["aux_n2", "aux"], {"aux_mirror": [("top", 0)]},
                {"aux_n2": ("in", 0.2), "vss": ("in", 0.5), "aux": ("in", 0.8)}, "vss")
-    xrn1 = resistor("pre.XRN1", RESISTORS["pre.XRN1"][0], RESISTORS["pre.XRN1"][1], 16, "aux_n1", "vss")
-    xrn2 = resistor("pre.XRN2", RESISTORS["pre.XRN2"][0], RESISTORS["pre.XRN2"][1], 16, "aux_n2", "vss")
+    xrn1 = resistor("pre.XRN1", *RESISTORS["pre.XRN1"], "aux_n1", "vss")
+    xrn2 = resistor("pre.XRN2", *RESISTORS["pre.XRN2"], "aux_n2", "vss")
 
     y2 = b1_top + 1.0 + 2.0
     at(xm2[0], 0.0, y2)
     at(xm1, 10.7, y2)
     at(xm2[1], 28.5, y2)
     at(xma, 37.0, y2)
-    guard = at(ring("guard", -2.2, -1.9, 45.0, 22.0), 0.0, y2)
+    guard = at(ring("guard", -2.2, -1.9, 45.0, fingers("pre.XM1")[0] + 2.0), 0.0, y2)
     at(xmn1, 47.5, y2)
     at(xrn1, xmn1.right() + 2.0, y2)
     at(xmn2, xrn1.right() + 2.0, y2)
@@ -613,14 +613,17 @@ def main(path):
     xm3 = mos("pre.XM3", "n", wf, length, ["ibias_pre"] * count, alternate(count, "load_mid", "pre_amp"),
               {"ibias_pre": [("top", 0)]}, {"pre_amp": ("in", 0.2), "vss": ("in", 0.5), "load_mid": ("in", 0.8)},
               "vss")
-    wf, length, count = 1.0, 4, 12
-    divider = mos("rst.XMD", "n", wf, length, ["irst"] * 12, alternate(12, "vss", "irst"),
+    sink_units = 12
+    wf, length, _ = fingers("rst.XMD")
+    divider = mos("rst.XMD", "n", wf, length, ["irst"] * sink_units, alternate(sink_units, "vss", "irst"),
                   {"irst": [("top", 0)]}, {"vss": ("below", 0), "irst": ("below", 1)}, "vss")
-    series = mos("rst.XMS", "n", wf, length, ["irst"] * 12, ["vss"] + [None] * 11 + ["ptail_g"],
+    wf, length, _ = fingers("rst.XMS")
+    series = mos("rst.XMS", "n", wf, length, ["irst"] * sink_units,
+                 ["vss"] + [None] * (sink_units - 1) + ["ptail_g"],
                  {"irst": [("top", 0)]}, {"vss": ("below", 0), "ptail_g": ("below", 1)}, "vss")
-    sink = stack("rst.sink", [(divider, 0, 0), (series, 0, 4.6)])
-    xrc = resistor("pre.XRC", *RESISTORS["pre.XRC"][:2], 12, "ibias_pre", "bias_gate")
-    xrb = resistor("pre.XRB", *RESISTORS["pre.XRB"][:2], 10.75, "bias_source", "vss")
+    sink = stack("rst.sink", [(divider, 0, 0), (series, 0, wf + 3.6)])
+    xrc = resistor("pre.XRC", *RESISTORS["pre.XRC"], "ibias_pre", "bias_gate")
+    xrb = resistor("pre.XRB", *RESISTORS["pre.XRB"], "bias_source", "vss")
     xr4 = resistor("pre.XR4", *RESISTORS["pre.XR4"], "load_source", "vss")
 
     y3 = b2_top + 1.0 + 0.2
@@ -638,12 +641,13 @@ def main(path):
     # row 4: load in eight rows of nine fingers, its reference beside it
     wf, length, count = fingers("pre.XM4")
     rows = 8
+    assert count % rows == 0
     per_row = count // rows
     load_rows = [mos("pre.XM4", "n", wf, length, ["load_gate"] * per_row,
                      alternate(per_row, "load_source", "load_mid"), {"load_gate": [("top", 0)]},
                      {"load_mid": ("in", 0.2), "vss": ("in", 0.5), "load_source": ("in", 0.8)}, "vss")
                  for _ in range(rows)]
-    load = stack("pre.XM4", [(part, 0, k * 5.8) for k, part in enumerate(load_rows)])
+    load = stack("pre.XM4", [(part, 0, k * (wf + 1.8)) for k, part in enumerate(load_rows)])
     wf, length, count = fingers("pre.XMB")
     xmb = mos("pre.XMB", "n", wf, length, ["bias_gate"] * count, alternate(count, "bias_source", "bias_gate"),
               {"bias_gate": [("top", 0)]},
@@ -660,10 +664,11 @@ def main(path):
     xrf = resistor("pre.XRF", *RESISTORS["pre.XRF"], "bias_gate", "load_gate")
     wf, length, count = fingers("pre.XMC")
     cap_rows = 4
+    assert count % cap_rows == 0
     per_row = count // cap_rows
     cap_parts = [mos("pre.XMC", "n", wf, length, ["load_gate"] * per_row, ["vss"] * (per_row + 1),
                      {"load_gate": [("top", 0)]}, {"vss": ("in", 0.5)}, "vss") for _ in range(cap_rows)]
-    xmc = stack("pre.XMC", [(part, 0, k * 12.0) for k, part in enumerate(cap_parts)])
+    xmc = stack("pre.XMC", [(part, 0, k * (wf + 2.0)) for k, part in enumerate(cap_parts)])
     y5 = b4_top + 1.0
     at(xrf, 0.7, y5)
     at(xmc, xrf.right() + 2.5, y5 + 0.5)
@@ -675,10 +680,12 @@ def main(path):
     # row 6: shift diode filter, its MOS capacitor and the diode load
     wf, length, count = fingers("pre.XMS")
     cap_rows = 3
+    assert count % cap_rows == 0
     per_row = count // cap_rows
     scap_parts = [mos("pre.XMS", "p", wf, length, ["shift_gate"] * per_row, ["vdd"] * (per_row + 1),
                       {"shift_gate": [("top", 0)]}, {"vdd": ("in", 0.5)}, "vdd") for _ in range(cap_rows)]
-    xms = stack("pre.XMS", [(part, 0, k * 12.8) for k, part in enumerate(scap_parts)])
+    # the wells of the rows are 1.27 um apart, not merged
+    xms = stack("pre.XMS", [(part, 0, k * (wf + 2.8)) for k, part in enumerate(scap_parts)])
     xrs = resistor("pre.XRS", *RESISTORS["pre.XRS"], "shift_diode", "shift_gate")
     xrx = resistor("pre.XRX", *RESISTORS["pre.XRX"], "shift_diode", "vss")
     y6 = b5_top + 1.0
@@ -712,7 +719,6 @@ def main(path):
                             ("aux", "vss")))
 
     # drops, row by row
-    up, down = "up", "down"
     drops = [
         # row 2, input device and cascode
         (xm2[0], "input_drain", "B2", -0.51), (xm2[0], "pre_amp", "B2", 1.5), (xm2[0], "cas", "B2", 3.0),
@@ -761,7 +767,6 @@ def main(path):
         (xrp, "vdd", "B6", xrp.term["vdd"]), (xrp, "aux_source", "B6", xrp.term["aux_source"]),
         (xmp, "aux_source", "B6", -0.51), (xmp, "aux", "B6", 2.0), (xmp, "shift_gate", "B6", 3.5),
     ]
-    del up, down
     for dev, net, bands, lx, *track in drops:
         routing.drop(dev, net, bands, lx, *track)
 
