@@ -30,6 +30,9 @@ vpulse pulse_s 0 PWL(0 0 6u 0 6.02u {qe*1.602177e-19/20f})
 rpulse pulse_s pulse 50
 cinj   pulse in 20f
 
+* The inner node sets serve the schematic, where the slow nodes otherwise leave
+* pre_out drifting by millivolts; the extracted core names these nets
+* xpre_input_drain and so on, and ngspice ignores the sets there.
 .nodeset v(in)=0.83 v(pre_out)=0.9 v(cas)=0.52
 .nodeset v(xcore.xpre.input_drain)=1.49 v(xcore.xpre.load_gate)=1.0
 .nodeset v(xcore.xrst.tail)=1.45 v(xcore.xrst.m1)=0.19 v(xcore.xrst.ptail_g)=1.26
@@ -80,8 +83,12 @@ end
 meas tran base avg v(pre_out) from=5.5u to=6u
 meas tran settled avg v(pre_out) from=7.9u to=8.1u
 let before = $pre_v - base
-let step_mv_per_ke = (base - settled) * 1e3
 echo "pre_out drift before the charge = $&before V"
+if abs(before) gt 0.002
+  echo "pre_out drifted before the charge"
+  quit 1
+end
+let step_mv_per_ke = (base - settled) * 1e3
 echo "step_mv_per_ke = $&step_mv_per_ke"
 .endc
 .end
