@@ -93,25 +93,10 @@ class Dev:
         self.rect("met2", x0, yc - BAR / 2, x1, yc + BAR / 2)
         self.bars.setdefault(net, []).append((x0, x1, yc))
 
-    def bbox(self, layers=None):
-        boxes = [s for s in self.shapes if layers is None or s[0] in layers]
+    def bbox(self):
+        boxes = self.shapes
         return (min(s[1] for s in boxes), min(s[2] for s in boxes),
                 max(s[3] for s in boxes), max(s[4] for s in boxes))
-
-    def place(self, x, y):
-        """Put the lower left corner of the bounding box at (x, y)."""
-        x0, y0, _, _ = self.bbox()
-        self.ox = x - x0
-        self.oy = y - y0
-        return self
-
-    def width(self):
-        x0, _, x1, _ = self.bbox()
-        return x1 - x0
-
-    def height(self):
-        _, y0, _, y1 = self.bbox()
-        return y1 - y0
 
     def top(self):
         return self.bbox()[3] + self.oy
@@ -290,13 +275,13 @@ def mos(name, kind, wf, length, gates, strips, gate_at, bar_at, body, taps=("L",
     return dev
 
 
-def resistor(name, width, total, longest, net_a, net_b, pitch=None):
+def resistor(name, width, total, longest, net_a, net_b):
     """res_high_po as vertical segments joined at alternate heads in li."""
     dev = Dev(name)
     nseg = max(1, int(-(-total // longest)))
     seg = snap(total / nseg)
     assert abs(seg * nseg - total) < 1e-3 * total, (name, seg, nseg)
-    pitch = pitch or snap(width + 0.5)
+    pitch = snap(width + 0.5)
     head = 2.08
     height = head + seg + head
     contact_n = max(1, int((width - 0.16 + 0.35) // 0.54))
