@@ -41,13 +41,15 @@ foreach loop pre cas sh
   strcmp differs $loop cas
   if $differs eq 0
     let tv = -v(aux) / v(cas)
-    let forward = v(aux) / v(xchan.xcore.xpre.input_drain)
+    let forward = tv
   end
   strcmp differs $loop sh
   if $differs eq 0
     let tv = -v(sh_amp) / v(out_sh)
     let forward = v(sh_amp) / v(xchan.xsh.sum)
   end
+  * The cascode's auxiliary amplifier senses a net inside the drawn core, so its
+  * gain is read off the loop, whose follower gain is near one.
   let amplifier_db = db(forward[0])
   set amplifier_gain = "$&amplifier_db"
 
