@@ -13,7 +13,7 @@ XCF1 cf1 in  sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ in on the bottom plate
 XCF2 cf2 cf1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 XCF3 cf3 cf2 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 XCF4 cf4 cf3 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XCF5 pre_out cf4 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XCF5 cf4 pre_out sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ turned over, so only three inner nodes carry a bottom plate
 
 * test capacitor
 XCT test in sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 $ 20 fF, in on the bottom plate

@@ -326,14 +326,15 @@ def resistor(name, width, total, longest, net_a, net_b):
     return dev
 
 
-def mim(name, width, length, tab=False, top_pad=False):
+def mim(name, width, length, tab=False, top_pad=False, top_left=False):
     """cap_mim_m3_1: bottom plate in met3, capm, and a small met4 contact to
     the top plate at its right edge.
 
     Magic counts met4 over the plate as met4 to met3 capacitance in parallel
     with the device, so the top plate is reached by a small pad rather than a
     met4 plate. tab adds a contact tab left of the bottom plate for the top
-    plate of the unit before; top_pad brings the top plate to a met3 pad on the left.
+    plate of the unit before; top_pad brings the top plate to a met3 pad on the left,
+    and top_left to a met4 pad on the left.
     """
     dev = Dev(name)
     mid = length / 2
@@ -344,6 +345,9 @@ def mim(name, width, length, tab=False, top_pad=False):
     if tab:
         dev.rect("met3", -1.8, mid - 0.6, -0.2, mid + 0.6)
         cuts(dev, "via3", -1.7, mid - 0.5, -0.9, mid + 0.5, 0.2, 0.2)
+    if top_left:
+        cuts(dev, "via3", 0.2, mid - 0.5, 0.9, mid + 0.5, 0.2, 0.2)
+        dev.rect("met4", -1.0, mid - 0.6, 1.0, mid + 0.6)
     if top_pad:
         cuts(dev, "via3", 0.2, mid - 0.5, 0.9, mid + 0.5, 0.2, 0.2)
         dev.rect("met4", -2.7, mid - 0.6, 1.0, mid + 0.6)
@@ -509,8 +513,10 @@ def main(path):
     x_cf1 = 117.5
     xct = at(mim("XCT", ct_w, ct_l), x_cf1 - 5.0, 0)
     units = []
+    # XCF5 is turned over, pre_out on its bottom plate and its top plate met
+    # from XCF4's, so that only three inner nodes carry a bottom plate
     for k in range(5):
-        units.append(at(mim("XCF%d" % (k + 1), cf_w, cf_l, tab=k > 0), x_cf1 + k * 10.2, 0))
+        units.append(at(mim("XCF%d" % (k + 1), cf_w, cf_l, tab=0 < k < 4, top_left=k == 4), x_cf1 + k * 10.2, 0))
     for k in range(4):
         x0 = units[k].ox + cf_w - 0.1
         x1 = units[k + 1].ox - 0.8
@@ -789,13 +795,13 @@ def main(path):
         for (band, track), (x0, x1) in sorted(routing.trunks.items()):
             print("trunk %s %-12s %8.2f .. %8.2f" % (band, track, x0, x1))
 
-    # port labels on the trunks, pre_out and test on their top plates
+    # port labels on the trunks, pre_out on its bottom plate and test on its top plate
     labels = []
     for net, band in (("vdd", "B2"), ("vss", "B2"), ("in", "B1"), ("pre_amp", "B2"), ("rst_sense", "B2"),
                       ("vref", "B2"), ("ibias_pre", "B3"), ("irst", "B2"), ("aux", "B6"), ("cas", "B2")):
         x0, x1 = routing.trunks[(band, net)]
         labels.append((net, "met4", x0, routing.track_y(band, net)))
-    labels.append(("pre_out", "met4", units[4].ox + cf_w - 0.55, cf_l / 2))
+    labels.append(("pre_out", "met3", units[4].ox + cf_w / 2, 1.0))
     labels.append(("test", "met4", xct.ox + ct_w - 0.55, ct_l / 2))
 
     write(path, placed + [routing.wires], labels)
