@@ -1,5 +1,5 @@
 * noise: equivalent noise charge, an estimate from .noise at out_sh over the transient gain
-.param cdet=3p ileak=0 qe=1000
+.param cdet=3p ileak=0 qe=1000 e_per_volt=1 rest_v=0.5
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/start.spice
@@ -14,30 +14,38 @@ vpulse pulse_s 0 PWL(0 0 6u 0 6.02u {qe*1.602177e-19/20f}) ac 1
 rpulse pulse_s pulse 50
 cinj   pulse in 20f
 
-.control
-* The noise analysis solves the same operating point as solve.ctl, with the
-* settings that it left.
-source benches/solve.ctl
-noise v(out_sh) vpulse dec 20 100 100meg
-set noise_plot = $curplot
+* Probe that reads out_sh in electrons once e_per_volt is set from the
+* transient, so every contribution of .noise comes out in e rms. Its reference
+* is a quiet source at the resting level of out_sh.
+eprobe enc 0 out_sh rest {e_per_volt}
+vrest  rest 0 {rest_v}
 
+.control
+* gain
+source benches/solve.ctl
 source benches/hold.ctl
 tran 2n 11u
 source benches/started.ctl
 meas tran base avg v(out_sh) from=5.5u to=6u
 meas tran vpk max v(out_sh) from=6u to=11u
 let volts_per_e = (vpk - base) / 1000
+let inverse_gain = 1 / volts_per_e
 set gain = "$&volts_per_e"
+alterparam e_per_volt = $&inverse_gain
+alterparam rest_v = $&base
+reset
 
-setplot $noise_plot
-let enc_rms_e = onoise_total / $gain
+* The noise analysis solves the same operating point again, with the settings
+* that the first solve left.
+source benches/solve.ctl
+noise v(enc) vpulse dec 20 100 100meg 1
+let enc_rms_e = onoise_total
 let enc_fwhm_e = 2.355 * enc_rms_e
 echo "ENC is estimated from .noise, because devices are silent in a transient."
-echo "gain $gain V per electron at out_sh, output noise over 100 Hz to 100 MHz:"
-print onoise_total
-echo "enc_rms_e $&enc_rms_e"
+echo "gain $gain V per electron at out_sh, noise over 100 Hz to 100 MHz"
+echo "enc_rms_e = $&enc_rms_e"
 echo "enc_fwhm_e = $&enc_fwhm_e"
-echo "Contributions at out_sh in V rms (divide by the gain for electrons):"
+echo "Contributions in e rms at out_sh, by device and by noise source:"
 print all
 .endc
 .end
