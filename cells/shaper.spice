@@ -30,48 +30,52 @@ XM4 casp vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=92 L=2 nf=23 ad=13.92 as=13.92 p
 
 * input branch
 * R_i is below the nominal 760 kOhm because the loop gain is only about 2 in
-* band and adds its own lag; 540 kOhm brings the peaking time back to 0.9 us.
+* band and adds its own lag. Cs2 and Cf2 are built from one unit, so their ratio
+* and tau_i/tau_d hold at every corner, and the unit's size sets the peaking time.
 XRI pre_out mid vss sky130_fd_pr__res_high_po W=0.35 L=540
-XCS1 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS2 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS3 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS4 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS5 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS6 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS7 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS8 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS9 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS10 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS11 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS12 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS13 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS14 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS15 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS16 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS17 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS18 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS19 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS20 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS21 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS22 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS23 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS24 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCS25 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+XCS1 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70 $ unit, centres the peaking time near 0.98 us
+XCS2 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS3 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS4 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS5 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS6 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS7 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS8 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS9 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS10 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS11 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS12 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS13 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS14 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS15 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS16 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS17 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS18 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS19 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS20 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS21 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS22 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS23 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS24 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCS25 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
 
 * feedback capacitor
-XCF1 fb sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCF2 fb sum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+XCF1 fb sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCF2 fb sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
 
 * Gf transconductor
-* A degenerated PMOS pair sees (out_sh - vref_sh)/5 from a divider that draws
+* A degenerated PMOS pair sees (out_sh - vref_sh)/3.8 from a divider that draws
 * no standing current, and its branch currents come out 3:1, so it stays linear
 * to 0.74 V with about 110 nA per output branch and its poles above 1 MHz.
+* XRS is about four times the pair's own 2/gm, so tau_d follows the resistor
+* corner as tau_i does. The fifth that gm keeps offsets the tail's loss of
+* current at low supply, which would otherwise shorten the peaking time there.
 * A plain 7 MOhm poly resistor would be linear too, but its 0.3 pF would load tau_d.
-XRT fb tap vss sky130_fd_pr__res_high_po W=0.35 L=800
-XRB tap vref_sh vss sky130_fd_pr__res_high_po W=0.35 L=200
+XRT fb tap vss sky130_fd_pr__res_high_po W=0.35 L=736
+XRB tap vref_sh vss sky130_fd_pr__res_high_po W=0.35 L=264
 XGT1 sa vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ two unit fingers, 0.34 uA
 XGT2 sb vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XRS sa sb vss sky130_fd_pr__res_high_po W=0.35 L=740 $ sets tau_d, centres the gain over the corners
+XRS sa sb vss sky130_fd_pr__res_high_po W=0.35 L=1064 $ sets tau_d, balances gain and peaking spread
 XG1 da tap sa vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ weak inversion, low Vsg for tail room
 XG2 db vref_sh sb vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XG3 da da gs3 vss sky130_fd_pr__nfet_01v8 W=3 L=4 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ 3:1 down
