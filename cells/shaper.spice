@@ -2,9 +2,9 @@
 .subckt shaper vdd vss pre_out out fb hold_sense vref_sh ibias_sh
 
 * bias
-XMB0 ibias_sh ibias_sh vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48  $ pin diode, ten unit fingers
-XMB1 vbp ibias_sh vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit, 0.2 uA
-XMB2 vcp ibias_sh vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit, 0.2 uA
+XMB0 ibias_sh ibias_sh vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48  $ pin diode, ten unit fingers
+XMB1 vbp ibias_sh vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit, 0.2 uA, large for low 1/f
+XMB2 vcp ibias_sh vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit, 0.2 uA
 XMB3 bh ibias_sh bh1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ stack of three, about 5 nA
 XMB4 bh1 ibias_sh bh2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMB5 bh2 ibias_sh vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -29,70 +29,59 @@ XM3 out vcp casp vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.5
 XM4 casp vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=92 L=2 nf=23 ad=13.92 as=13.92 pd=103 ps=103  $ 23 unit fingers, 3.9 uA
 
 * input branch
-* R_i is below the nominal 760 kOhm because the loop gain is only about 2 in
-* band and adds its own lag. Cs2 and Cf2 are built from one unit, so their ratio
-* and tau_i/tau_d hold at every corner, and the unit's size sets the peaking time.
-XRI pre_out mid vss sky130_fd_pr__res_high_po W=0.35 L=540
-XCS1 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70 $ unit, centres the peaking time near 0.98 us
-XCS2 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS3 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS4 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS5 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS6 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS7 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS8 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS9 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS10 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS11 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS12 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS13 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS14 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS15 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS16 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS17 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS18 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS19 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS20 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS21 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS22 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS23 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS24 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCS25 mid sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+* Cs2 (twelve units) and Cf2 (one) are one MIM cell, so their ratio and
+* tau_i/tau_d hold at every corner, and the cell's size sets the peaking time.
+* The cell is large so that its plate edge adds little to the capacitor corners.
+* R_i is small, so the preamplifier's output resistance in series with it
+* (about 68 kOhm, which follows neither passive corner) is near a quarter of
+* tau_i and narrows the peaking time's spread.
+XRI pre_out mid vss sky130_fd_pr__res_high_po W=0.35 L=228
+XCS1 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81 $ unit, peaking time 1.0 us at tt, centred over the corners
+XCS2 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
+XCS3 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
+XCS4 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
+XCS5 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
+XCS6 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
+XCS7 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
+XCS8 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
+XCS9 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
+XCS10 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
+XCS11 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
+XCS12 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
 
 * feedback capacitor
-XCF1 fb sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
-XCF2 fb sum sky130_fd_pr__cap_mim_m3_1 W=4.70 L=4.70
+XCF1 fb sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81 $ one unit
 
 * Gf transconductor
 * A degenerated PMOS pair sees (out_sh - vref_sh)/3.8 from a divider that draws
 * no standing current, and its branch currents come out 3:1, so it stays linear
-* to 0.74 V with about 110 nA per output branch and its poles above 1 MHz.
-* XRS is about four times the pair's own 2/gm, so tau_d follows the resistor
-* corner as tau_i does. The fifth that gm keeps offsets the tail's loss of
-* current at low supply, which would otherwise shorten the peaking time there.
-* A plain 7 MOhm poly resistor would be linear too, but its 0.3 pF would load tau_d.
+* to 0.74 V with about 270 nA per output branch and its poles above 1 MHz.
+* XRS takes two thirds of the pair's input (gm*R_S near 8), so tau_d mostly
+* follows the resistor corner as tau_i does.
+* A plain 4 MOhm poly resistor would be linear too, but its own capacitance
+* would load tau_d.
 XRT fb tap vss sky130_fd_pr__res_high_po W=0.35 L=736
 XRB tap vref_sh vss sky130_fd_pr__res_high_po W=0.35 L=264
-XGT1 sa vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ two unit fingers, 0.34 uA
-XGT2 sb vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XRS sa sb vss sky130_fd_pr__res_high_po W=0.35 L=1064 $ sets tau_d, balances gain and peaking spread
+XGT1 sa vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ four unit fingers, 0.8 uA
+XGT2 sb vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XRS sa sb vss sky130_fd_pr__res_high_po W=0.35 L=550 $ sets tau_d with R_i, gain centred over the corners
 XG1 da tap sa vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ weak inversion, low Vsg for tail room
 XG2 db vref_sh sb vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XG3 da da gs3 vss sky130_fd_pr__nfet_01v8 W=3 L=4 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ 3:1 down
-XG4 sum da gs4 vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG5 db db gs5 vss sky130_fd_pr__nfet_01v8 W=3 L=4 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XG6 mirp db gs6 vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG7 mirp mirp gs7 vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG8 sum mirp gs8 vdd sky130_fd_pr__pfet_01v8 W=1.3 L=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ heavy on purpose, see XTR
+XG3 da da gs3 vss sky130_fd_pr__nfet_01v8 W=6 L=4 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32  $ 3:1 down
+XG4 sum da gs4 vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XG5 db db gs5 vss sky130_fd_pr__nfet_01v8 W=6 L=4 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32
+XG6 mirp db gs6 vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XG7 mirp mirp gs7 vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XG8 sum mirp gs8 vdd sky130_fd_pr__pfet_01v8 W=2.6 L=4 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36  $ heavy on purpose, see XTR
 
 * Every mirror device is degenerated to gm*R near 2. Their current noise reaches
 * out_sh through 1/Gf from 100 Hz up to the tau_d corner, 1/f included.
-XRG3 gs3 vss vss sky130_fd_pr__res_high_po W=0.35 L=333
-XRG4 gs4 vss vss sky130_fd_pr__res_high_po W=0.35 L=1000
-XRG5 gs5 vss vss sky130_fd_pr__res_high_po W=0.35 L=333
-XRG6 gs6 vss vss sky130_fd_pr__res_high_po W=0.35 L=1000
-XRG7 vdd gs7 vss sky130_fd_pr__res_high_po W=0.35 L=1000
-XRG8 vdd gs8 vss sky130_fd_pr__res_high_po W=0.35 L=770
+XRG3 gs3 vss vss sky130_fd_pr__res_high_po W=0.35 L=167
+XRG4 gs4 vss vss sky130_fd_pr__res_high_po W=0.35 L=500
+XRG5 gs5 vss vss sky130_fd_pr__res_high_po W=0.35 L=167
+XRG6 gs6 vss vss sky130_fd_pr__res_high_po W=0.35 L=500
+XRG7 vdd gs7 vss sky130_fd_pr__res_high_po W=0.35 L=500
+XRG8 vdd gs8 vss sky130_fd_pr__res_high_po W=0.35 L=385
 
 * baseline holder
 XHT1 hs bh ht1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ stack of eight, about 14 pA
@@ -108,9 +97,9 @@ XH2 hold hold_sense hs vdd sky130_fd_pr__pfet_01v8 W=10 L=5 nf=1 ad=2.9 as=2.9 p
 XH3 hd hd vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 50 um2, long for Vgs
 XH4 hold hd vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XCH hold vss sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 $ to vss, so hit stays low at power-up and vdd steps stay off sum
-* XG8 sources about 21 nA more than XG4 sinks, so the trim only ever sinks and
+* XG8 sources about 54 nA more than XG4 sinks, so the trim only ever sinks and
 * covers the Gf mirror offset of either sign. Holder tau is about 5 ms.
-XTR sum hold vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ trim sink, near 21 nA
+XTR sum hold vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ trim sink, near 54 nA
 
 * wire load estimate
 csum sum vss 10f
