@@ -36,21 +36,21 @@ XM4 casp vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=92 L=2 nf=23 ad=13.92 as=13.92 p
 * (about 68 kOhm, which follows neither passive corner) is near a quarter of
 * tau_i and narrows the peaking time's spread.
 XRI pre_out mid vss sky130_fd_pr__res_high_po W=0.35 L=228
-XCS1 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81 $ unit, peaking time 1.0 us at tt, centred over the corners
-XCS2 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
-XCS3 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
-XCS4 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
-XCS5 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
-XCS6 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
-XCS7 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
-XCS8 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
-XCS9 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
-XCS10 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
-XCS11 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
-XCS12 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81
+XCS1 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77 $ unit, peaking time 0.99 us at tt, centred over the corners
+XCS2 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
+XCS3 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
+XCS4 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
+XCS5 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
+XCS6 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
+XCS7 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
+XCS8 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
+XCS9 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
+XCS10 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
+XCS11 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
+XCS12 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
 
 * feedback capacitor
-XCF1 fb sum sky130_fd_pr__cap_mim_m3_1 W=9.81 L=9.81 $ one unit
+XCF1 fb sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77 $ one unit
 
 * Gf transconductor
 * A degenerated PMOS pair sees (out_sh - vref_sh)/3.8 from a divider that draws
