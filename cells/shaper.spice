@@ -36,21 +36,21 @@ XM4 casp vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=92 L=2 nf=23 ad=13.92 as=13.92 p
 * (about 68 kOhm, which follows neither passive corner) is near a quarter of
 * tau_i and narrows the peaking time's spread.
 XRI pre_out mid vss sky130_fd_pr__res_high_po W=0.35 L=228
-XCS1 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77 $ unit, peaking time 0.99 us at tt, centred over the corners
-XCS2 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
-XCS3 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
-XCS4 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
-XCS5 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
-XCS6 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
-XCS7 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
-XCS8 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
-XCS9 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
-XCS10 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
-XCS11 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
-XCS12 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77
+XCS1 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79 $ unit, peaking time 0.99 us at tt, centred over the corners
+XCS2 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
+XCS3 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
+XCS4 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
+XCS5 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
+XCS6 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
+XCS7 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
+XCS8 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
+XCS9 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
+XCS10 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
+XCS11 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
+XCS12 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
 
 * feedback capacitor
-XCF1 fb sum sky130_fd_pr__cap_mim_m3_1 W=9.77 L=9.77 $ one unit
+XCF1 fb sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79 $ one unit
 
 * Gf transconductor
 * A degenerated PMOS pair sees (out_sh - vref_sh)/3.8 from a divider that draws
@@ -65,8 +65,8 @@ XRB tap vref_sh vss sky130_fd_pr__res_high_po W=0.35 L=264
 XGT1 sa vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ four unit fingers, 0.8 uA
 XGT2 sb vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XRS sa sb vss sky130_fd_pr__res_high_po W=0.35 L=550 $ sets tau_d with R_i, gain centred over the corners
-XG1 da tap sa vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ weak inversion, low Vsg for tail room
-XG2 db vref_sh sb vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XG1 da tap sa vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ weak inversion, wide for a low Vsg and tail room
+XG2 db vref_sh sb vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XG3 da da gs3 vss sky130_fd_pr__nfet_01v8 W=6 L=4 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32  $ 3:1 down
 XG4 sum da gs4 vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 XG5 db db gs5 vss sky130_fd_pr__nfet_01v8 W=6 L=4 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32
