@@ -56,7 +56,7 @@ XCF1 fb sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79 $ one unit
 * A degenerated PMOS pair sees (out_sh - vref_sh)/3.8 from a divider that draws
 * no standing current, and its branch currents come out 3:1, with about 270 nA
 * per output branch at rest and its poles above 1 MHz. The peak for 20000 e is
-* within 3% of linear, except at ss, 1.62 V, 0 C (5% low), where the tails near
+* within 3% of linear, except at ss, 1.62 V, 0 C (7% low), where the tails near
 * their Vdsat as the tap rises.
 * XRS takes two thirds of the pair's input (gm*R_S near 8), so tau_d mostly
 * follows the resistor corner as tau_i does.
@@ -67,8 +67,8 @@ XRB tap vref_sh vss sky130_fd_pr__res_high_po W=0.35 L=264
 XGT1 sa vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ four unit fingers, 0.8 uA
 XGT2 sb vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XRS sa sb vss sky130_fd_pr__res_high_po W=0.35 L=550 $ sets tau_d with R_i, gain centred over the corners
-XG1 da tap sa vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ weak inversion, wide for a low Vsg and tail room
-XG2 db vref_sh sb vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XG1 da tap sa vdd sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ weak inversion, wide for a low Vsg and tail room
+XG2 db vref_sh sb vdd sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XG3 da da gs3 vss sky130_fd_pr__nfet_01v8 W=6 L=4 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32  $ 3:1 down
 XG4 sum da gs4 vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 XG5 db db gs5 vss sky130_fd_pr__nfet_01v8 W=6 L=4 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32
@@ -101,7 +101,7 @@ XH4 hold hd vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd
 XCH hold vss sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 $ to vss, so hit stays low at power-up and vdd steps stay off sum
 * XG8 sources about 54 nA more than XG4 sinks, so the trim only ever sinks and
 * covers the Gf mirror offset of either sign. Holder tau is about 5 ms.
-XTR sum hold vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ trim sink, near 54 nA
+XTR sum hold vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ trim sink, near 54 nA
 
 * wire load estimate
 csum sum vss 10f
