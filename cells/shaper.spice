@@ -101,7 +101,7 @@ XH4 hold hd vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd
 XCH hold vss sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 $ to vss, so hit stays low at power-up and vdd steps stay off sum
 * XG8 sources about 54 nA more than XG4 sinks, so the trim only ever sinks and
 * covers the Gf mirror offset of either sign. Holder tau is about 5 ms.
-XTR sum hold vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ trim sink, near 54 nA
+XTR sum hold vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ trim sink, near 54 nA, wide so that hold rests near 0.4 V
 
 * wire load estimate
 csum sum vss 10f
