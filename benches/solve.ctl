@@ -6,6 +6,12 @@
 * which also hold for the analyses after it. In a sourced script only set reaches
 * the simulator's options, not option. A deck that judges the rail itself
 * sets allow_off; one that opens the loops names its preamplifier net in pre.
+* ngspice falls back on a pseudo-transient of 10 us when Newton, gmin and source
+* stepping fail. The reset loop needs up to about half a second to slew in from
+* where power-up leaves it, so the fallback runs for 2 s, which settles pre_out
+* and out_sh to within 0.1 mV of the DC solution.
+optran 1 1 1 100u 2 0
+
 if $?pre eq 0
   set pre = xchan.pre_out
 end
