@@ -1,0 +1,90 @@
+* startup: power-up of the channel from every node at zero
+.param cdet=3p ileak=0 trim=0
+.param vref_v=0.9 vref_sh_v=0.5 vth_v=0.5065
+.param ibias_pre_i=10u irst_i=0.8n ibias_sh_i=2u ibias_cmp_i=2u
+.include $ROOT/cells/channel.spice
+.option gmin=1e-15 num_threads=1
+
+* The channel must start by itself, so this deck keeps its own copy of the
+* surroundings without the node sets of benches/fixture.spice. Every source
+* starts at zero, so the operating point at time zero is every node at zero.
+.option vntol=1e-9 cshunt=1e-18 rshunt=1e15
+
+xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
+
+* supply, references and bias pins, 10 us ramps
+vsupply vdd 0 PWL(0 0 10u {vdd})
+vref_src    vref_s    0 PWL(0 0 10u {vref_v})
+rref        vref_s    vref 10k
+vref_sh_src vref_sh_s 0 PWL(0 0 10u {vref_sh_v})
+rref_sh     vref_sh_s vref_sh 10k
+vth_src     vth_s     0 PWL(0 0 10u {vth_v})
+rvth        vth_s     vth 10k
+ibias_pre vdd ibias_pre PWL(0 0 10u {ibias_pre_i})
+irst      vdd irst      PWL(0 0 10u {irst_i})
+ibias_sh  vdd ibias_sh  PWL(0 0 10u {ibias_sh_i})
+ibias_cmp vdd ibias_cmp PWL(0 0 10u {ibias_cmp_i})
+
+* detector; trim is the residual of the inull trim, on the sink side when positive
+cdet  in 0 {cdet}
+ileak vdd in    PWL(0 0 10u {ileak})
+inull vdd inull PWL(0 0 10u {ileak+trim})
+vtest test 0 0
+
+* loads
+xsample out_sh 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+chit    hit 0 10f
+
+.save v(vdd) v(in) v(xchan.pre_out) v(vref) v(out_sh) v(vref_sh) v(hit) v(xchan.xloops.xsh.hold)
+
+.control
+* Steps of up to 1 ms once nothing moves keep the run short. The last sample
+* that is out of its window gives the time, so a window entered for good in
+* the final millisecond still reads as settled.
+tran 10u 2 0 1m
+let n = length(time)
+let stop_ms = time[n-1] * 1e3
+let late_ms = stop_ms + 100
+
+let off_pre = abs(v(xchan.pre_out) - v(vref)) gt 0.05
+let off_sh = abs(v(out_sh) - v(vref_sh)) gt 0.005
+let off_hit = v(hit) gt (v(vdd)[length(time)-1] / 2)
+
+* time of the first sample after the last one outside the window
+let next_time = time[1,n-1]
+let reset_ms = vecmax(off_pre[0,n-2] * next_time) * 1e3
+let holder_ms = vecmax(off_sh[0,n-2] * next_time) * 1e3
+let hit_ms = vecmax(off_hit[0,n-2] * next_time) * 1e3
+
+if off_pre[n-1] gt 0.5
+  echo "pre_out did not settle within $&stop_ms ms"
+  let reset_ms = late_ms
+end
+if off_sh[n-1] gt 0.5
+  echo "out_sh did not settle within $&stop_ms ms"
+  let holder_ms = late_ms
+end
+if off_hit[n-1] gt 0.5
+  echo "hit is still high after $&stop_ms ms"
+  let hit_ms = late_ms
+end
+
+let settle_ms = reset_ms
+if holder_ms gt settle_ms
+  let settle_ms = holder_ms
+end
+if hit_ms gt settle_ms
+  let settle_ms = hit_ms
+end
+
+let in_end = v(in)[n-1]
+let pre_end = v(xchan.pre_out)[n-1]
+let sh_end = v(out_sh)[n-1]
+let hit_top = vecmax(v(hit))
+echo "at the end of the run in is at $&in_end V, pre_out at $&pre_end V, out_sh at $&sh_end V"
+echo "hit rises to $&hit_top V at most and is low for good after $&hit_ms ms"
+echo "reset_ms = $&reset_ms"
+echo "holder_ms = $&holder_ms"
+echo "settle_ms = $&settle_ms"
+.endc
+.end
