@@ -10,6 +10,10 @@
 * starts at zero, so the operating point at time zero is every node at zero.
 .option vntol=1e-9 cshunt=1e-18 rshunt=1e15
 
+* Trapezoidal steps of 1 ms ring from sample to sample on out_sh at ff and 70 C,
+* by more than its 5 mV window, so this run integrates with gear.
+.option method=gear
+
 xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
 
 * supply, references and bias pins, 10 us ramps
