@@ -39,12 +39,12 @@ vtest test 0 0
 xsample out_sh 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 chit    hit 0 10f
 
-.save v(vdd) v(in) v(xchan.pre_out) v(vref) v(out_sh) v(vref_sh) v(hit) v(xchan.xloops.xsh.hold)
+.save v(vdd) v(in) v(xchan.pre_out) v(vref) v(out_sh) v(vref_sh) v(hit)
 
 .control
-* Steps of up to 1 ms once nothing moves keep the run short. The last sample
-* that is out of its window gives the time, so a window entered for good in
-* the final millisecond still reads as settled.
+* Steps of up to 1 ms once nothing moves keep the run short. A channel still
+* outside a window at the end of the run reads as the run plus 100 ms, above
+* the limit.
 tran 10u 2 0 1m
 let n = length(time)
 let stop_ms = time[n-1] * 1e3
@@ -54,7 +54,7 @@ let off_pre = abs(v(xchan.pre_out) - v(vref)) gt 0.05
 let off_sh = abs(v(out_sh) - v(vref_sh)) gt 0.005
 let off_hit = v(hit) gt (v(vdd)[length(time)-1] / 2)
 
-* time of the first sample after the last one outside the window
+* first sample after the last one outside each window
 let next_time = time[1,n-1]
 let reset_ms = vecmax(off_pre[0,n-2] * next_time) * 1e3
 let holder_ms = vecmax(off_sh[0,n-2] * next_time) * 1e3
