@@ -10,9 +10,9 @@ xnull vdd vss in inull null_sink
 xsh   vdd vss pre_out sh_amp out_sh hold_sense vref_sh ibias_sh shaper
 xcmp  vdd vss out_sh vth hit ibias_cmp comparator
 
-* wire load estimates
-cw_in      in      vss 30f
-cw_pre_out pre_out vss 20f
+* wire load estimates, for the routes outside the drawn core
+cw_in      in      vss 10f
+cw_pre_out pre_out vss 10f
 cw_out_sh  out_sh  vss 20f
 
 .ends channel_open
