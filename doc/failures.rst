@@ -103,6 +103,38 @@ Gain out of the window at ss
    ff_1v98_70C, a spread set mostly by Cf. Fixed by lengthening Gf's
    degeneration resistor (L 640 to 740 um), which centres the gain on the window.
 
+Degeneration alone widened the peaking spread
+   Stronger Gf degeneration (divider 600:400, R_S 1690 um) narrowed the gain
+   spread over the crossings from x1.325 to x1.289 but widened the peaking
+   spread from x1.632 to x1.668. The pair's own gm share had offset the fall of
+   its tail current at 1.62 V. Fixed with a middle degeneration (gm·R_S near 8)
+   and by narrowing the passive spread instead.
+
+Peaking below its window at the fastest crossing
+   Centring the peaking time with a 4.70 um unit left ff_1v98_0C_rclow at
+   0.7435 us. The kit's resistor and capacitor spread between that corner and
+   ss_1v62_70C_rchigh is x1.70 on its own, wider than the window with margins.
+   Fixed with one 9.79 um unit (a smaller edge term) and R_i cut to 228 kOhm, so
+   that the preamplifier's output resistance, which follows neither passive
+   corner, is about a quarter of tau_i.
+
+Doubled Gf tails drove a mirror into triode
+   Doubling the Gf tails with the mirrors unchanged put XG6 in triode (-117 mV
+   at ss_1v62_70C_rchigh), peaking reached 1.65 us and ss_1v62_0C lost its
+   operating point. Fixed by doubling each mirror as a whole, twice the width
+   and half the degeneration resistance.
+
+A wider Gf pair broke one mismatch sample
+   With the Gf pair at W=40, sample 30 at tt found no operating point and the
+   transient fallback left pre_out and out_sh at the rails. The failed point is
+   no DC solution of the circuit, so the cause is the solver's path. W=30 with
+   the trim sink at W=16 converges in all 30 samples.
+
+Noise probe read low
+   The first probe of the noise bench was referenced to vref_sh, which cancelled
+   that reference resistor's noise and read 0.9% low. It is now referenced to a
+   quiet source at the resting level of out_sh.
+
 Comparator
 ----------
 
@@ -118,6 +150,18 @@ Hysteresis far below theory
 Slow latch and offset
    The latch regenerated slowly and a 30 um^2 pair gave 2 mV of offset sigma.
    Fixed with a 3 uA tail, smaller loads and a 40 um^2 pair.
+
+Hysteresis lost at the fast corners and under mismatch
+   Hysteresis fell to 2.2 mV in a mismatch sample at the fast crossings. The
+   holding load's Vdsat (W/L of 1/8) sat near the flip point, so it carried a
+   few percent less than its ratio, and 8 um^2 loads mismatched by a large
+   share of the 8.5% ratio. Fixed with loads at W/L of 1 and 32 um^2, which give
+   at least 4.06 mV in every sample at tt and at the fast corners.
+
+Larger loads slowed the latch
+   Larger loads alone (W=3 L=12) raised the threshold from 342 to 439 e and the
+   dead time after 700 e to 4.35 us. The tail was raised four times (to about
+   12 uA) to keep the latch as fast as before, for 16 uW.
 
 Channel benches
 ---------------
@@ -169,3 +213,52 @@ Negative steps read as subtractions
    ``compose steps values 1m -1m`` reads the minus sign as a subtraction and
    makes one value of two, so half the supply cases did not run. The sign is now
    a vector of its own.
+
+Operating point lost when fast and cold
+   At ff, 1.98 V, 0 C with res and cap low every DC attempt at gmin 1e-15
+   failed, and ngspice's pseudo-transient of 10 us left in at 0.37 V with
+   pre_out at vdd, so five benches stopped. A sweep of in with the net current
+   into it, which crosses zero once (+6 pA below 0.974 V, -7 pA above), and a 2 s
+   power-up both show one operating point, so the start was unfinished and no
+   second stable state exists. Fixed with a fallback of 2 s (``optran`` in
+   benches/solve.ctl), long enough for the reset loop to slew in.
+
+Start-up read off a ringing integration
+   The start-up bench with trapezoidal 1 ms steps rang from step to step on
+   out_sh at ff, 70 C and gave a false 907 ms for the holder. Gear integration
+   gives 120 ms, which agrees with 100 us trapezoidal steps.
+
+Drawn core
+----------
+
+Latch-up spacing in Magic
+   Rows longer than 20 um (MOS capacitors, load, irst divider) had taps only at
+   their ends, so some diffusion lay more than 15 um from a tap. A tap row now
+   runs under every long row, its implant abutting the device implant.
+
+MIM top plates counted twice
+   A full met4 top plate gave 4.4 to 5.3 fF in parallel with each 100 fF unit,
+   because Magic counts met4 over the plate as met4 to met3 capacitance. The top
+   plates are now reached by a 0.9 by 1.2 um pad, which leaves 0.6 fF.
+
+Bottom plates of the Cf string raise the gain
+   Each inner node of the series Cf carries a bottom plate with about 2 fF to
+   the substrate, which the schematic does not have. That lowers the effective
+   Cf and raised the extracted gain by 5 to 6%, so ff_1v98_70C read 41.14 mV/ke.
+   XCF5 is now turned over, so pre_out takes a bottom plate and only three inner
+   nodes carry one (40.53 mV/ke), and the shaper gain is re-centred on the
+   extracted core.
+
+in routed over the Cf string
+   The in trunk first ran above XCF2 to XCF5, the inner nodes and pre_out. The
+   string now starts where the trunk ends.
+
+Long aux_mirror wire
+   Routed through the spine, aux_mirror, a high-impedance node inside the
+   cascode loop, was about 550 um long, and the cascode's phase margin fell from
+   61 to 53 degrees (tt, no detector). The auxiliary mirror now sits beside XMA.
+
+in coupled to pre_amp
+   The first side straps of the input gate bars ran past the cascode drains and
+   gave 0.126 fF between in and pre_amp, about 0.6% of gain. Straps in met3 over
+   the input device replaced them (0.003 fF).
