@@ -57,9 +57,11 @@ records: layout
 	  python3 tools/records.py yield build/records/leakage_$$current leakage baseline_shift_mv 50 500 \
 	    | tee build/records/leakage_$$current.txt || exit 1; \
 	done
+	# a decay that does not come back within the run is part of the record
 	for corner in $(LOCKED); do \
 	  signoff sim $(RECORDS) decay --corner $$corner --at gmin_shunt=1e-12,1e-15 \
-	    --out build/records/decay_$$corner | grep '^decay' | tee build/records/decay_$$corner.txt || exit 1; \
+	    --out build/records/decay_$$corner > build/records/decay_$$corner.log; \
+	  grep '^decay' build/records/decay_$$corner.log | tee build/records/decay_$$corner.txt || exit 1; \
 	done
 	signoff sim $(RECORDS) leakage --corner ff_1v98_70C --at ileak=0,200p,1n --at trim=3.5p,-3.5p \
 	  --out build/records/leakage_trim | grep '^leakage' | tee build/records/leakage_trim.txt

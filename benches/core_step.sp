@@ -19,7 +19,7 @@ vref_src  vref_s 0 0.9
 rref      vref_s vref 10k
 vtest     test 0 0
 ibias_pre vdd ibias_pre 10u
-irst      vdd irst 0.8n
+irst      vdd irst 1n
 
 * shaper input: R_i and Cs2 to ground
 xri  pre_out ri_mid 0 sky130_fd_pr__res_high_po W=0.35 L=540

@@ -3,7 +3,11 @@
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/start.spice
-.option gmin={gmin_shunt} num_threads=1
+.option gmin=1e-15 num_threads=1
+
+* gmin_shunt lets a record run the decay at another gmin; .option cannot take
+* a parameter, so the control block sets it
+.csparam gmin_value={gmin_shunt}
 
 xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
 
@@ -16,6 +20,7 @@ cinj   pulse in 20f
 
 .control
 set check_at = 5.95u
+option gmin=$&gmin_value
 * The decay time is read off the waveform as the time for the output to come back
 * to 1/e of its excursion, so a reset loop that is not a single exponential is
 * judged by what it does.

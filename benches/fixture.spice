@@ -1,7 +1,6 @@
 * Channel under test with its detector, references, bias pins and loads
 
-.param vref_v=0.9 vref_sh_v=0.5 vth_v=0.5065
-.param ibias_pre_i=10u irst_i=0.8n ibias_sh_i=2u ibias_cmp_i=2u
+.include $ROOT/benches/values.spice
 
 * trim: what inull carries beyond the dark current, the residual of a channel trim
 .param trim=0

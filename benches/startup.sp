@@ -1,7 +1,6 @@
 * startup: power-up of the channel from every node at zero
 .param cdet=3p ileak=0 trim=0
-.param vref_v=0.9 vref_sh_v=0.5 vth_v=0.5065
-.param ibias_pre_i=10u irst_i=0.8n ibias_sh_i=2u ibias_cmp_i=2u
+.include $ROOT/benches/values.spice
 .include $ROOT/cells/channel.spice
 .option gmin=1e-15 num_threads=1
 
