@@ -61,22 +61,22 @@ First review
      - None within the specified architecture. ``inull`` must be trimmed per
        channel, which the datasheet will state. An on-chip leakage servo is the
        first mode planned beyond the specification.
-     - Leakage under 30 mismatch samples at 200 pA and 1 nA: not yet run
-       (record of the corner and mismatch stage).
+     - Leakage under 30 mismatch samples at 200 pA and 1 nA, ``make records``,
+       recorded in doc/corners.rst.
    * - 6
      - ngspice's default gmin of 1 pS on each junction adds about 2 pA to the
        reset tail, so the decay in simulation is 28% off silicon.
      - costs recovery margin
      - Every deck sets ``gmin=1e-15`` and checks its operating point.
      - Every bench; row ``reset_decay`` (150 to 300 us at every corner). Decay
-       at both gmin values: not yet run.
+       at both gmin values, ``make records``, recorded in doc/corners.rst.
    * - 7
      - The reset pair is a tanh, so 50 mV is reached at about 4 pA of residual
        input current, not at a linear 5 pA.
      - costs leakage margin
      - Residual budget of 3.5 pA at ff, with gmin and junction currents counted.
      - Row ``leakage`` at every corner. Runs with ``inull`` 3.5 pA off
-       ``ileak``: not yet run.
+       ``ileak`` at ff_1v98_70C, ``make records``, recorded in doc/corners.rst.
    * - 8
      - With hysteresis centred on ``vth``, the rising trip is half the
        hysteresis higher, so a ``vth`` set for 350 e fires at 420 to 440 e.
@@ -102,7 +102,8 @@ First review
        peaking time reaches about 1.3 us at that crossing.
      - costs peaking margin
      - Nominal peaking 0.95 us.
-     - Row ``peaking``. Gain bench at the crossings: not yet run.
+     - Row ``peaking``. Every row at the five crossings, ``make crossings``,
+       recorded in doc/corners.rst.
    * - 12
      - At 0.5 V common mode and 1.62 V, ss, 0 C an NMOS pair has no room for
        its tail and a PMOS pair keeps about 0.2 V.
@@ -165,5 +166,124 @@ Second review
      - costs stability margin
      - Its loop gain is measured by double injection at the auxiliary
        amplifier's output, with and without the detector.
-     - Row ``cascode_stability`` at every corner. On the extracted core: not
-       yet run.
+     - Row ``cascode_stability`` at every corner, on the extracted core.
+
+Review after the first landing
+------------------------------
+
+The channel as first landed was run at five crossings of the specification's
+ranges, and its netlists, decks and waveforms were read. The revised plan (drawn
+core, crossings, start-up) was then read by one reviewer who had only the
+specification and the plan. Findings 13 to 17 come from that reading, 18 to 24
+from the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Cs2 built from Cf's units leaves Cf2's own plate edge in the gain and
+       moves tau_i/tau_d, so the passives alone spread the gain wider than its
+       window (x0.859 to x1.174 against 1.35 for the whole window).
+     - blocks gain at the passive crossings
+     - Cf is five 100 fF units in series, so only one 7 um plate's area and
+       edge stay in 1/Cf. Cs2 and Cf2 share one large unit of their own, so
+       their ratio and tau_i/tau_d are exact.
+     - ``make crossings`` (doc/corners.rst); row ``gain`` at the five corners
+       of the sign-off.
+   * - 14
+     - The preamplifier's closed-loop output resistance (about 66 kOhm at tt)
+       sits in series with R_i, so a model built from a shaper driven from
+       50 ohm reads 4.5 to 7% high.
+     - blocks model agreement
+     - The model will take R_out from a block simulation at each corner. The
+       shaper now uses R_out on purpose: R_i is 228 kOhm, so R_out is about a
+       quarter of tau_i and narrows the peaking spread, because it follows
+       neither passive corner.
+     - Row ``model_agreement``: not yet run (the model is not written, listed
+       in signoff/pending).
+   * - 15
+     - Start-up is set by the holder, whose capacitor tied to vdd starts at the
+       wrong rail and holds ``hit`` high for about 0.5 s; the vdd tie also
+       turns a supply step into current into ``sum``.
+     - costs start-up margin; false hits
+     - The holder capacitor goes to vss. The start-up bench prints the reset
+       and holder times apart, and a run with 3 pA of trim residual is
+       recorded.
+     - Row ``startup`` (locked, at most 1000 ms) at every corner; supply-step
+       record (doc/corners.rst).
+   * - 16
+     - The input device's 20 fingers contacted at one end give about 46 ohm of
+       gate resistance, which a capacitance-only extraction does not see.
+     - costs noise margin
+     - Every finger is contacted at both ends, with the top and bottom gate
+       bars joined in met3 over the device. The remaining 15 ohm (poly and
+       contacts) is estimated at about 6% of the series white noise power,
+       stated beside the noise figure in the README.
+     - layout/core.py, read for it; row ``noise`` on the extracted core.
+   * - 17
+     - MOS capacitors drawn under the poly resistors cannot be made in a single
+       poly process, and 6000 um^2 were missing from the core's area.
+     - DRC stop
+     - The MOS capacitors sit beside the resistor serpentines.
+     - DRC of signoff/core.toml (Magic and KLayout).
+   * - 18
+     - The gain leaves its window at three crossings and the peaking time at
+       two.
+     - blocks gain and peaking over the range
+     - Finding 13, the shaper re-centred on the extracted core, peaking
+       centred near 1.0 us.
+     - ``make crossings``; rows ``gain`` and ``peaking`` at the five corners.
+   * - 19
+     - At ff, 1.98 V, 0 C no operating point is found at zero leakage, and
+       five benches stop.
+     - blocks every row at that crossing
+     - An unfinished start, not a second stable state: the net current into
+       ``in`` crosses zero once, and a 2 s power-up lands on the same point.
+       The solver's fallback now runs for 2 s (doc/failures.rst).
+     - ``make crossings``; row ``startup``.
+   * - 20
+     - benches/started.ctl read ``pre_out`` at the first point of the
+       transient, which the start pins, so it could never fail.
+     - a check that cannot fail
+     - ``pre_out`` is compared with the operating point just before the first
+       pulse, and the run stops when it has moved by more than 1 mV.
+     - Every transient bench (benches/started.ctl).
+   * - 21
+     - The noise bench printed only totals, while this table said it printed
+       each device's contribution.
+     - a false claim; costs noise margin
+     - The bench measures the gain first and runs ``.noise`` on a probe scaled
+       to electrons, so every contribution prints in e rms. The shaper's share
+       of the output noise power fell from 29% to 18% at tt.
+     - Noise bench log; README noise paragraph.
+   * - 22
+     - Hysteresis falls to 2.2 mV in one mismatch sample at the fast
+       crossings, where the mismatch row ran only at tt; ``hit`` stays high
+       about 4 us after 700 e.
+     - costs retrigger margin; dead time
+     - Comparator loads at W/L of 1 and 32 um^2 with four times the tail. The
+       late release is the latch's slow regeneration near its falling trip; the
+       width of ``hit`` against charge is recorded as the dead time.
+     - Row ``hysteresis_mismatch`` at tt and ff_1v98_70C; dead-time record
+       (doc/corners.rst).
+   * - 23
+     - The reset loop and the baseline holder are feedback loops whose
+       stability no row showed.
+     - a requirement not shown
+     - Both are opened at the gate that senses them, where the series source
+       alone gives the loop gain.
+     - Rows ``reset_stability`` and ``holder_stability`` at every corner.
+   * - 24
+     - A 2 mV step on vdd with a 10 ns edge drives ``out_sh`` to the rail and
+       fires ``hit``, and ``out_sh`` is still 15 mV high 380 us later.
+     - blocks use on a shared supply
+     - The holder capacitor goes to vss (finding 15). The input device is
+       referenced to vdd, so a supply step still draws Cdet·dV through Cf; the
+       supply noise allowed at the input device is stated from the record.
+     - Supply-step record at tt, ss and ff (doc/corners.rst).
