@@ -262,3 +262,12 @@ in coupled to pre_amp
    The first side straps of the input gate bars ran past the cascode drains and
    gave 0.126 fF between in and pre_amp, about 0.6% of gain. Straps in met3 over
    the input device replaced them (0.003 fF).
+
+Nulling sink cascode headroom
+   At ss_1v62_0C with 1 nA nulled, ``in`` sits at 0.57 V and the sink's output
+   cascode keeps only 50.6 mV above its Vdsat, because its lower device holds the
+   reference diode's 0.48 V. A cascode diode eight times wider lowers that node
+   by 75 mV, but the lower devices then run at unequal Vds and the mirror error
+   at 1 nA moved pre_out 71 mV at ff_1v98_70C. The change was taken back; the
+   thin margin is listed in doc/corners.rst, and a wide-swing cascode with its
+   own bias branch is the fix that keeps the ratio.
