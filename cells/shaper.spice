@@ -29,13 +29,17 @@ XM3 out vcp casp vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.5
 XM4 casp vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=92 L=2 nf=23 ad=13.92 as=13.92 pd=103 ps=103  $ 23 unit fingers, 3.9 uA
 
 * input branch
-* Cs2 (twelve units) and Cf2 (one) are one MIM cell, so their ratio and
-* tau_i/tau_d hold at every corner, and the cell's size sets the peaking time.
-* The cell is large so that its plate edge adds little to the capacitor corners.
+* Cs2 is twelve units in parallel with a series pair, 12.5 units against the one
+* of Cf2, so the ratio and tau_i/tau_d hold at every corner, and the cell's size
+* sets the peaking time. The cell is large so that its plate edge adds little to
+* the capacitor corners. The pair's middle node has no DC path, which the decks
+* cover with rshunt as for the core's Cf string.
+* tau_i is about 1.2 tau_d, which takes the CR-RC peak factor down by about 9%, so
+* the gain with ratio 12.5 stays centred over the corners.
 * R_i is small, so the preamplifier's output resistance in series with it
 * (about 68 kOhm, which follows neither passive corner) is near a quarter of
 * tau_i and narrows the peaking time's spread.
-XRI pre_out mid vss sky130_fd_pr__res_high_po W=0.35 L=228
+XRI pre_out mid vss sky130_fd_pr__res_high_po W=0.35 L=243
 XCS1 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79 $ unit, peaking time 0.99 us at tt, centred over the corners
 XCS2 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
 XCS3 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
@@ -48,6 +52,8 @@ XCS9 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
 XCS10 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
 XCS11 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
 XCS12 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
+XCS13 mid half sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79 $ series pair, the half unit of 12.5
+XCS14 half sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
 
 * feedback capacitor
 XCF1 fb sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79 $ one unit
@@ -58,7 +64,7 @@ XCF1 fb sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79 $ one unit
 * per output branch at rest and its poles above 1 MHz. The peak for 20000 e is
 * within 3% of linear, except at ss, 1.62 V, 0 C (7 to 8% low), where the tails near
 * their Vdsat as the tap rises.
-* XRS takes two thirds of the pair's input (gm*R_S near 8), so tau_d mostly
+* XRS takes most of the pair's input (gm*R_S near 7), so tau_d mostly
 * follows the resistor corner as tau_i does.
 * A plain 4 MOhm poly resistor would be linear too, but its own capacitance
 * would load tau_d.
@@ -66,7 +72,7 @@ XRT fb tap vss sky130_fd_pr__res_high_po W=0.35 L=736
 XRB tap vref_sh vss sky130_fd_pr__res_high_po W=0.35 L=264
 XGT1 sa vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ four unit fingers, 0.8 uA
 XGT2 sb vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XRS sa sb vss sky130_fd_pr__res_high_po W=0.35 L=550 $ sets tau_d with R_i, gain centred over the corners
+XRS sa sb vss sky130_fd_pr__res_high_po W=0.35 L=488 $ sets tau_d with R_i, gain centred over the corners
 XG1 da tap sa vdd sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ weak inversion, wide for a low Vsg and tail room
 XG2 db vref_sh sb vdd sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XG3 da da gs3 vss sky130_fd_pr__nfet_01v8 W=6 L=4 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32  $ 3:1 down
