@@ -62,8 +62,9 @@ XCF1 fb sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79 $ one unit
 * A degenerated PMOS pair sees (out_sh - vref_sh)/3.8 from a divider that draws
 * no standing current, and its branch currents come out 3:1, with about 270 nA
 * per output branch at rest and its poles above 1 MHz. The peak for 20000 e is
-* within 3% of linear, except at ss, 1.62 V, 0 C (7 to 8% low), where the tails near
-* their Vdsat as the tap rises.
+* within 3% of linear, except at ss, 1.62 V, 0 C (6 to 7% low). There XG1 needs
+* about 0.97 V of Vsg, which leaves XGT1 155 mV at rest, and the tap's rise of
+* 160 mV takes it below its Vdsat.
 * XRS takes most of the pair's input (gm*R_S near 7), so tau_d mostly
 * follows the resistor corner as tau_i does.
 * A plain 4 MOhm poly resistor would be linear too, but its own capacitance
