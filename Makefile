@@ -65,6 +65,10 @@ records: layout
 	done
 	signoff sim $(RECORDS) leakage --corner ff_1v98_70C --at ileak=0,200p,1n --at trim=3.5p,-3.5p \
 	  --out build/records/leakage_trim | grep '^leakage' | tee build/records/leakage_trim.txt
+	signoff sim $(RECORDS) deadtime --corner tt_1v80_27C --out build/records/deadtime > /dev/null
+	grep -h 'hit\|width' build/records/deadtime/spec/deadtime/tt_1v80_27C/run.log | tee build/records/deadtime.txt
+	signoff sim $(RECORDS) startup --corner ff_1v98_70C --at trim=0,3p --out build/records/startup_trim \
+	  | grep '^startup' | tee build/records/startup_trim.txt
 	for corner in $(LOCKED); do \
 	  signoff sim $(RECORDS) supply --corner $$corner --out build/records/supply_$$corner > /dev/null || exit 1; \
 	  grep -h '^step\|not come' build/records/supply_$$corner/spec/supply/$$corner/run.log \
