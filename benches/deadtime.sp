@@ -17,6 +17,7 @@ cinj   pulse in 20f
 .save v(out_sh) v(hit) v(vdd) v(vref) v(vref_sh) v(in) v(xchan.pre_out)
 
 .control
+set check_at = 5.95u
 source benches/solve.ctl
 source benches/hold.ctl
 
