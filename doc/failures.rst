@@ -228,6 +228,16 @@ Start-up read off a ringing integration
    out_sh at ff, 70 C and gave a false 907 ms for the holder. Gear integration
    gives 120 ms, which agrees with 100 us trapezoidal steps.
 
+Transient start off its operating point
+   Once pre_out was checked just before the first pulse, two of 30 threshold
+   samples at tt stopped: pre_out had moved 18.7 mV by 5.95 us. The transient's
+   own operating point, with in and pre_out held, landed 20 to 36 uV from the DC
+   one on the preamplifier's filtered bias gates (load_gate, shift_gate), both
+   within the default reltol, and the loop turned that into 18 uV at in and
+   millivolts at pre_out. Fixed with reltol=1e-5 and trtol raised a hundred
+   times, which leaves the time steps and the run time as they were; the worst
+   drift of 30 samples fell from 3.6 mV to 0.1 mV in a start-only deck.
+
 Drawn core
 ----------
 

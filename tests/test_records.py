@@ -77,6 +77,7 @@ class Margin(unittest.TestCase):
         self.assertAlmostEqual(records.margin_pct("at least 45", 49.5, 90.0), 10.0)
         self.assertLess(records.margin_pct("at most 280", 200.0, 300.0), 0)
         self.assertIsNone(records.margin_pct("at most 0", 0.0, 0.0))
+        self.assertIsNone(records.margin_pct("at least 1, at most 1", 1.0, 1.0))
 
     def test_unreadable_limits_fail(self):
         for limit in ["", "about 5", "at least 40, at most 30"]:

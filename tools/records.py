@@ -88,8 +88,10 @@ def margin_pct(limit, least, greatest):
     low = float(match.group("low")) if match.group("low") else None
     high = float(match.group("high")) if match.group("high") else None
     if low is not None and high is not None:
-        if high <= low:
+        if high < low:
             raise RecordError(f"limit {limit!r} has an empty window")
+        if high == low:
+            return None
         return 100 * min(least - low, high - greatest) / (high - low)
     if high is not None:
         return 100 * (high - greatest) / abs(high) if high else None
@@ -146,10 +148,11 @@ def corner_table(values_text, table_text, commit):
         margin = ""
         if least and greatest:
             try:
-                share = margin_pct(limit, float(least), float(greatest))
-                margin = "" if share is None else f"{share:.1f}"
+                least_value, greatest_value = float(least), float(greatest)
             except ValueError:
                 raise RecordError(f"table.md gives {description!r} as {least!r} to {greatest!r}")
+            share = margin_pct(limit, least_value, greatest_value)
+            margin = "" if share is None else f"{share:.1f}"
         lines += [f"   * - {description}", f"     - {limit}", f"     - {least}", f"     - {greatest}",
                   f"     - {margin}", f"     - {state}"]
     return "\n".join(lines) + "\n"
