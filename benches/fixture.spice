@@ -15,12 +15,6 @@ vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 * far below any wire) to converge instead of falling back to a transient solve.
 .option vntol=1e-9 cshunt=1e-18
 
-* The default reltol lets the transient's own operating point land tens of
-* microvolts from the DC one on the preamplifier's filtered bias gates, and the
-* loop turns that into millivolts at pre_out before the first pulse. A tight
-* reltol with trtol raised as much keeps the time steps where they were.
-.option reltol=1e-5 trtol=700
-
 * The inner nodes of the series Cf have no DC path, as on silicon, so every node
 * gets 1e15 ohm to ground (below a femtoampere at any node of the channel).
 .option rshunt=1e15

@@ -230,13 +230,17 @@ Start-up read off a ringing integration
 
 Transient start off its operating point
    Once pre_out was checked just before the first pulse, two of 30 threshold
-   samples at tt stopped: pre_out had moved 18.7 mV by 5.95 us. The transient's
-   own operating point, with in and pre_out held, landed 20 to 36 uV from the DC
-   one on the preamplifier's filtered bias gates (load_gate, shift_gate), both
-   within the default reltol, and the loop turned that into 18 uV at in and
-   millivolts at pre_out. Fixed with reltol=1e-5 and trtol raised a hundred
-   times, which leaves the time steps and the run time as they were; the worst
-   drift of 30 samples fell from 3.6 mV to 0.1 mV in a start-only deck.
+   samples at tt stopped: pre_out had moved 18.7 mV by 5.95 us. ``in`` is set by
+   picoamperes, and within the default reltol the DC solution left it some
+   16 uV from where the transient settles, while the transient's own operating
+   point put the filtered bias gates 20 to 50 uV off; the loop turns either into
+   millivolts at pre_out. A tight reltol on every deck fixed the start but drove
+   every operating point into the 2 s fallback, so the ac and noise benches,
+   which solve many times, ran five to ten times longer. Fixed in
+   benches/hold.ctl, which solves once more at reltol=1e-5 (trtol raised as much,
+   so the time steps stay where they were) and holds in, pre_out and the two bias
+   gates; the worst start of 30 samples fell from 3.6 mV to 0.24 mV in a
+   start-only deck.
 
 Drawn core
 ----------
