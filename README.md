@@ -7,59 +7,110 @@ nulling sink, a CR-RC shaper and a continuous-time comparator with hysteresis
 that raises `hit` when the charge passes the threshold. The channel carries the
 single channel of the LBL 16-channel PET charge-sensitive amplifier (A 16-Channel
 Charge Sensitive Amplifier IC for a PIN Photodiode Array Based PET Detector
-Module, section 3) from 1.2 um at 5 V to 1.8 V, at a fourteenth of its power.
+Module, section 3) from 1.2 um at 5 V to 1.8 V, at about a thirteenth of its power.
 
 ```
- test ─┤├─ Ctest 20f            ┌── Cf 20f ──┐                 ┌──── Cf2 100f ────┐
-                  in ───────────┤  preamp    ├── pre_out ── R_i ─┤├ Cs2 ─┤ shaper amplifier ├── out_sh ─┬─ 2 pF sampling load
- detector 3 pF, ileak ─┘  │  │  └────────────┘    │       540k     1.25p ├── Gf (tau_d) ─────┤           └─ comparator (+) ── hit
-                          │  └◄─ reset loop: pair pre_out vs vref     │       └── baseline holder (vref_sh)
-                          └──► nulling sink: mirror of inull          │                  vth ── comparator (−)
+ test ─┤├─ Ctest 20f       ┌── Cf 20f (5 x 100f) ──┐                 ┌────── Cf2 198f ──────┐
+                 in ───────┤       preamp          ├── pre_out ── R_i ─┤├ Cs2 ─┤  shaper amplifier    ├── out_sh ─┬─ 2 pF sampling load
+ detector 3 pF, ileak ─┘ │ │ └───────────────────────┘   │      242k    2.47p ├── Gf (tau_d) ───────┤           └─ comparator (+) ── hit
+                         │ └◄─ reset loop: pair pre_out vs vref        │       └── baseline holder (vref_sh)
+                         └──► nulling sink: mirror of inull            │                  vth ── comparator (−)
 ```
 
 Signal and dark current flow into `in`. The preamplifier output steps down by
 Q/Cf, 8 mV per 1000 e, and the reset loop brings it back to `vref` with a decay
-near 240 us at tt. The shaper integrates through R_i and Cs2 ahead of its virtual
-ground and differentiates with Cf2 and the transconductor Gf, so its two poles
-are real. `out_sh` rises from `vref_sh`, and `hit` is high while it is above the
-comparator's rising trip point.
+near 240 us at tt. Cf is five 100 fF MIM units in series, so the gain moves with
+one large plate's corner only. The shaper integrates through R_i and Cs2 ahead
+of its virtual ground and differentiates with Cf2 and the transconductor Gf, so
+its two poles are real. Cs2 is 12.5 units of one MIM cell and Cf2 one unit, so
+the gain ratio of 12.5 and tau_i/tau_d (about 1.2) hold at every corner. `out_sh`
+rises from `vref_sh`, and `hit` is high while it is above the comparator's
+rising trip point.
+
+The core (preamplifier, reset loop, Cf and the test capacitor) is drawn by
+`layout/core.py` and signed off as an analog block in `signoff/core.toml`. The
+channel's rows run on its extracted netlist.
+
+![the drawn core](doc/core.png)
 
 ## Results
 
-From `signoff run signoff/channel.toml` (signoff 1.6c) on commit 0eb3323, every
-figure on the schematic netlists with estimated wire loads. The same run after
-the decks' solver steps moved into benches/*.ctl gave the same figures. Verdict: SIGNOFF
-OPEN, because the model row has no bench yet (see signoff/pending).
+From `make crossings` (`signoff run signoff/records/channel.toml --only spec`,
+signoff 1.6c) on commit d04c804: the core extracted by Magic (capacitance only),
+the nulling sink, shaper and comparator on their schematics with estimated wire
+loads. That run holds the five corners of the sign-off (the three locked ones
+and ff_1v98_0C_rclow and ss_1v62_70C_rchigh) and three more crossings of the
+specification's ranges; doc/corners.rst has every value at every corner. signoff
+calls every figure "met on the schematic" while any block is a schematic. The
+verdict of `signoff run signoff/channel.toml` is SIGNOFF OPEN, because the model
+row has no bench yet (see signoff/pending).
 
-| Row | Limit | Worst | Corner of worst | tt_1v80_27C |
+| Row | Limit | Worst of the five corners | Corner of worst | tt_1v80_27C |
 |---|---|---|---|---|
 | Wrong hit decisions, pulse train (function_tt, function) | 0 | 0 | all | 0 |
-| Shaped peak gain | 29.75 to 40.25 mV/ke | 29.88 | ss_1v62_0C (39.93 at ff_1v98_70C) | 34.66 |
-| Peaking time | 0.75 to 1.3 us | 1.235 | ss_1v62_0C (0.843 at ff_1v98_70C) | 1.016 |
-| Noise, 3 pF, no dark current (estimate from .noise) | at most 280 e fwhm | 226.9 | ff_1v98_70C | 202.5 |
-| Preamplifier output from vref, 0 to 1 nA nulled | at most 50 mV | 10.3 | ff_1v98_70C, 0 nA | 4.4 |
-| Threshold dispersion, 30 mismatch samples | at most 100 e sigma | 56.2 | tt_1v80_27C (mean 355 e) | 341.8 e nominal |
-| Residual 10 us after 7000 e | at most 2% | 0.76 | ff_1v98_70C | 0.68 |
+| Shaped peak gain | 29.75 to 40.25 mV/ke | 39.42 | ff_1v98_0C_rclow (30.64 at ss_1v62_70C_rchigh) | 34.87 |
+| Peaking time | 0.75 to 1.3 us | 0.781 | ff_1v98_0C_rclow (1.256 at ss_1v62_70C_rchigh) | 0.992 |
+| Noise, 3 pF, no dark current (estimate from .noise) | at most 280 e fwhm | 213.6 | ff_1v98_70C | 188.4 |
+| Preamplifier output from vref, 0 to 1 nA nulled | at most 50 mV | 7.97 | ff_1v98_70C, 0 nA | 3.76 |
+| Threshold dispersion, 30 mismatch samples | at most 100 e sigma | 52.6 | tt_1v80_27C | |
+| Residual 10 us after 7000 e | at most 2% | 0.67 | ff_1v98_70C | 0.55 |
 | Hits for one 7000 e pulse, with 2.9 mV rms on vth | exactly 1 | 1 | all | 1 |
-| Channel power | at most 0.55 mW | 0.363 | tt_1v80_27C | 0.363 |
-| Preamplifier loop phase margin, 0 and 3 pF | at least 45 deg | 97.0 | tt_1v80_27C, 3 pF | 97.0 |
-| Shaper loop phase margin | at least 45 deg | 109.7 | ss_1v62_0C | 111.4 |
-| Regulated cascode loop phase margin, 0 and 3 pF | at least 45 deg | 57.8 | ff_1v98_70C, 0 pF | 61.3 |
-| Least Vds - Vdsat, saturated devices, 1 nA nulled | at least 50 mV | 52.6 | ss_1v62_0C | 83.7 |
-| Shaper baseline, 30 mismatch samples | at most 2 mV sigma | 1.18 | tt_1v80_27C | |
-| Comparator hysteresis | at least 3 mV | 4.14 | ff_1v98_70C | 5.56 |
-| Comparator hysteresis, every mismatch sample | at least 3 mV | 3.24 | tt_1v80_27C sample 8 | |
-| Reset decay (back to 1/e after 2000 e) | 150 to 300 us | 271.8 | ss_1v62_0C (197.3 at ff_1v98_70C) | 236.6 |
+| Channel power | at most 0.55 mW | 0.390 | tt_1v80_27C | 0.390 |
+| Start-up from every node at zero | at most 1000 ms | 352 | ff_1v98_0C_rclow | 275 |
+| Preamplifier loop phase margin, 0 and 3 pF | at least 45 deg | 97.2 | ff_1v98_70C, 0 pF | 101.8 |
+| Shaper loop phase margin | at least 45 deg | 112.9 | ss_1v62_0C | 115.8 |
+| Regulated cascode loop phase margin, 0 and 3 pF | at least 45 deg | 57.5 | ff_1v98_70C, 0 pF | 60.4 |
+| Reset loop phase margin, 0 and 3 pF | at least 45 deg | 50.4 | ff_1v98_0C_rclow, 3 pF | 52.4 |
+| Baseline holder phase margin, 0 and 3 pF | at least 45 deg | 80.2 | ff_1v98_0C_rclow | 81.2 |
+| Least Vds - Vdsat, saturated devices, 1 nA nulled | at least 50 mV | 50.6 | ss_1v62_0C | 83.2 |
+| Shaper baseline, 30 mismatch samples | at most 2 mV sigma | 1.03 | tt_1v80_27C | |
+| Comparator hysteresis | at least 3 mV | 5.70 | ff_1v98_0C_rclow | 6.18 |
+| Comparator hysteresis, every mismatch sample (tt and the two fast corners) | at least 3 mV | 4.06 | ff_1v98_0C_rclow sample 8 | 4.51 |
+| Reset decay (back to 1/e after 2000 e) | 150 to 300 us | 262.3 | ss_1v62_0C (182.5 at ff_1v98_70C) | 243.8 |
 | Model gain against transistors | at most 5% | not measured | | no model yet |
 
-The rows on the regulated cascode, headroom, shaper baseline, hysteresis and
-reset decay are the project's own, in `signoff/channel.toml`. The stability bench also prints each amplifier's
-open-loop gain at 10 Hz: 97 dB for the preamplifier, 70 dB for the shaper and
-52 dB for the auxiliary amplifier of the regulated cascode, at tt.
+The rows from start-up down to the reset decay, but the locked start-up row,
+are the project's own, in `signoff/channel.toml`. The headroom row keeps only
+about 1% over its limit, in the nulling sink's output cascode; doc/corners.rst
+says why. The stability bench also prints each amplifier's open-loop gain at
+10 Hz: about 97 dB for the preamplifier and 70 dB for the shaper, and the
+regulated cascode's loop gain of about 52 dB.
+
+The core alone (`signoff run signoff/core.toml`) passes DRC in Magic and KLayout
+and LVS in netgen, and its own row, the preamplifier's step per 1000 e on the
+extracted core, must lie within 6.9 to 9.9 mV/ke at its three corners.
+
+### Noise
+
+At tt the extracted channel gives 80 e rms (188 e fwhm), at ff_1v98_70C 91 e rms
+(214 e fwhm). The ten largest contributions, summed over the fingers and
+serpentine segments that extraction makes of each schematic device, from the
+noise benches of the same run:
+
+| Device | tt_1v80_27C, e rms (share of power) | ff_1v98_70C, e rms (share) |
+|---|---|---|
+| input device, preamp XM1 | 61.7 (59.4%) | 70.9 (61.1%) |
+| load current source, preamp XM4 | 21.6 (7.3%) | 28.8 (10.0%) |
+| load degeneration, preamp XR4 | 19.5 (6.0%) | 24.0 (7.0%) |
+| auxiliary amplifier sense, preamp XMA | 12.7 (2.5%) | 13.0 (2.0%) |
+| trim sink, shaper XTR | 10.8 (1.8%) | 10.5 (1.3%) |
+| auxiliary mirror, preamp XMN2 | 10.5 (1.7%) | 10.5 (1.3%) |
+| auxiliary mirror, preamp XMN1 | 10.3 (1.6%) | 10.2 (1.3%) |
+| Gf mirror degeneration, shaper XRG6 | 10.0 (1.6%) | 9.9 (1.2%) |
+| auxiliary mirror degeneration, preamp XRN2 | 9.8 (1.5%) | 9.7 (1.1%) |
+| auxiliary mirror degeneration, preamp XRN1 | 9.3 (1.4%) | 9.3 (1.0%) |
+
+The shaper makes about 18% of the output noise power at tt. Extraction is
+capacitance only, so the input device's distributed gate resistance is not in
+these figures: every gate finger is contacted at both ends, which leaves about
+15 ohm of poly and contacts, estimated at about 6% more series white noise
+power (one end contacted would be about 21%).
 
 ![out_sh and hit for 700 e and 2000 e at tt](doc/pulses.png)
 
-The plot is made by `make plot` (doc/plot_pulses.py, which needs matplotlib).
+The plot is made by `make plot` (doc/plot_pulses.py, which needs matplotlib),
+from the first landing's schematic channel; it has not been redrawn for the
+present circuit.
 
 ## Ports of `channel`
 
@@ -72,7 +123,7 @@ The plot is made by `make plot` (doc/plot_pulses.py, which needs matplotlib).
 | vref_sh | analog in | 0.5 V through 10 kOhm | shaper baseline |
 | vth | analog in | 0.5065 V through 10 kOhm | threshold, 350 e at the rising trip |
 | ibias_pre | current in | 10 uA from vdd | preamplifier bias |
-| irst | current in | 0.8 nA from vdd | sets the reset decay |
+| irst | current in | 1 nA from vdd | sets the reset decay |
 | inull | current in | equal to the dark current, 0 to 1 nA | nulling sink |
 | ibias_sh | current in | 2 uA from vdd | shaper bias |
 | ibias_cmp | current in | 2 uA from vdd | comparator bias |
@@ -87,37 +138,48 @@ per channel in a real system. The benches run with `inull` equal to `ileak`.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and `channel.spice`, the top level |
-| benches/ | ngspice decks, one a bench; `fixture.spice`, the channel's surroundings; `start.spice` and the control scripts `solve.ctl`, `hold.ctl` and `started.ctl`, which every deck shares for its operating point |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | the netlist rule checker and its cases, and the planted faults |
-| doc/ | design review, design failures and the plot script |
+| cells/ | one SPICE subcircuit a block; `core.spice`, the drawn leaf (preamplifier, reset loop, Cf and test capacitor); `channel.spice`, the top level |
+| layout/ | `core.py`, the klayout.db script that draws the core |
+| benches/ | ngspice decks, one a bench; `fixture.spice` and `values.spice`, the channel's surroundings; `start.spice` and the control scripts `solve.ctl`, `hold.ctl` and `started.ctl`, which every deck shares for its operating point; `saturated.py`, which finds the core's fingers in an extracted netlist for the headroom bench |
+| signoff/ | the sign-off configurations of the channel and of the core, the locked limits, the pending list, and `records/`, the crossings and records outside CI |
+| tools/ | `records.py`, the summaries of `make crossings` and `make records` |
+| tests/ | the netlist rule checker and the tests of the scripts, their cases, and the planted faults |
+| doc/ | design review, design failures, corners and records, the plot scripts |
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on the machine, with
-ngspice and the SKY130 PDK under `$PDK_ROOT`. The last line of `signoff run` is
-the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+ngspice, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`, and
+`$PYTHON_EXE` with the klayout module. The last line of `signoff run` is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make test` | netlist rule tests, `signoff run` on each configuration in signoff/, then prints signoff/pending (the test command, also run by `.ci/run`) |
+| `make test` | script and netlist rule tests, `make layout`, `signoff run` on each configuration in signoff/, then prints signoff/pending (the test command, also run by `.ci/run`) |
+| `make layout` | draws the core into build/gds/core.gds |
+| `make crossings` | every row at the five sign-off corners and three more crossings; rewrites doc/corners_table.rst |
+| `make records` | the records of doc/corners.rst: leakage under mismatch, decay at two gmin values, leakage with a trim residual, dead time, start-up with a trim residual, supply steps (build/records/*.txt) |
 | `make main` | the channel bench at the typical corner, printing each pulse's charge and whether it was a hit |
 | `make plot` | redraws doc/pulses.png |
+| `python3 doc/plot_core.py` | redraws doc/core.png from build/gds/core.gds (run with `$PYTHON_EXE`) |
 | `signoff sim signoff/channel.toml BENCH --corner tt_1v80_27C` | one bench at one corner, while designing |
 
-A whole `signoff run` takes about a minute and a half of wall time on this
-machine.
+`make crossings` takes about nine minutes of wall time on eight cores.
 
 ## Simulation notes
 
-Every deck sets `gmin=1e-15`, one thread, a tight `vntol` and node sets, and
-checks its operating point. The reset loop, the shaper's baseline holder and the
-nulling mirror at zero current leave nodes that only picoamperes decide, and
-ngspice sometimes lands with the preamplifier at a rail. The decks then solve
-again with other settings, and each transient starts with `in` and `pre_out`
-held at the operating point just found. signoff notes the runs where one of
-those attempts used ngspice's transient fallback. ngspice's devices are silent in
-a transient, so the noise figure is an estimate from `.noise` at `out_sh` over
-the gain of a transient in the same deck.
+Every deck sets `gmin=1e-15`, one thread, a tight `vntol`, `rshunt` of 1e15 ohm
+for the floating inner nodes of the series capacitors, and node sets, and checks
+its operating point. The reset loop, the shaper's baseline holder and the
+nulling mirror at zero current leave nodes that only picoamperes decide. The
+decks solve again with other settings where the first attempt lands off, and
+ngspice's transient fallback runs for 2 s, long enough for the reset loop to
+slew `in` (signoff notes the runs that used it). Each transient solves once more
+at a tight reltol and starts with `in`, `pre_out` and the preamplifier's two
+filtered bias gates held at that solution, and the run stops if `pre_out` has
+moved more than 1 mV by just before the first pulse. The core's inner nets carry
+the names that its extraction gives them (`xcore.xpre_load_gate`), so the decks
+run on the extracted core; `signoff sim --schematic` does not serve them.
+ngspice's devices are silent in a transient, so the noise figure is an estimate
+from `.noise` at `out_sh` over the gain of a transient in the same deck.
