@@ -76,9 +76,12 @@ says why. The stability bench also prints each amplifier's open-loop gain at
 10 Hz: about 97 dB for the preamplifier and 70 dB for the shaper, and the
 regulated cascode's loop gain of about 52 dB.
 
-The core alone (`signoff run signoff/core.toml`) passes DRC in Magic and KLayout
-and LVS in netgen, and its own row, the preamplifier's step per 1000 e on the
-extracted core, must lie within 6.9 to 9.9 mV/ke at its three corners.
+The core alone (`signoff run signoff/core.toml`, SIGNOFF PASS on commit
+f86b4d1) passes DRC in Magic and KLayout and LVS in netgen. Its own row, the
+preamplifier's step per 1000 e on the extracted core, must lie within 6.9 to
+9.9 mV/ke; it reads 8.23 at tt_1v80_27C, 7.16 at ss_1v62_0C and 9.51 at
+ff_1v98_70C. The same `.ci/run` took 8 min 40 s of wall time on eight cores for
+both configurations.
 
 ### Noise
 
