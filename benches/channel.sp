@@ -17,7 +17,6 @@ rtest test_s test 50
 
 .control
 set check_at = 9.95u
-source benches/solve.ctl
 source benches/hold.ctl
 tran 5n 55u
 source benches/started.ctl

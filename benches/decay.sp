@@ -24,7 +24,6 @@ option gmin=$&gmin_value
 * The decay time is read off the waveform as the time for the output to come back
 * to 1/e of its excursion, so a reset loop that is not a single exponential is
 * judged by what it does.
-source benches/solve.ctl
 source benches/hold.ctl
 tran 100n 1006u
 source benches/started.ctl

@@ -18,7 +18,6 @@ cinj   pulse in 20f
 
 .control
 set check_at = 5.95u
-source benches/solve.ctl
 source benches/hold.ctl
 tran 2n 11u
 source benches/started.ctl

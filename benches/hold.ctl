@@ -1,16 +1,16 @@
 *ng_script
-* The transient's own operating point fails where the DC one did not, so the next
-* transient starts held where the DC solution put it: in and pre_out, and the two
-* filtered bias gates of the preamplifier. in is set by picoamperes, and within
-* the default reltol it can land tens of microvolts off, which the loop turns into
-* millivolts at pre_out before the first pulse. The solution is therefore solved
-* again at a tight reltol, with trtol raised as much so that the time steps stay
-* where they were; the ac and noise benches, which solve many times, keep the
-* default.
+* Operating point of a transient deck, and the start of its transient held there:
+* in and pre_out, and the two filtered bias gates of the preamplifier, because
+* the transient's own operating point fails where the DC one did not. in is set
+* by picoamperes, and within the default reltol it can land tens of microvolts
+* off, which the loop turns into millivolts at pre_out before the first pulse.
+* These decks therefore solve at a tight reltol, with trtol raised as much so
+* that the time steps stay where they were; the ac benches, which solve many
+* times, keep the default.
 set reltol = 1e-5
 set trtol = 700
-op
-set op_plot = $curplot
+source benches/solve.ctl
+setplot $op_plot
 let in_op = v(in)
 let pre_op = v(xchan.pre_out)
 let load_op = v(xchan.xloops.xcore.xpre_load_gate)

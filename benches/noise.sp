@@ -23,7 +23,6 @@ vrest  rest 0 {rest_v}
 .control
 set check_at = 5.95u
 * gain
-source benches/solve.ctl
 source benches/hold.ctl
 tran 2n 11u
 source benches/started.ctl

@@ -12,7 +12,6 @@ vtest   test  0 0
 
 .control
 set check_at = 5u
-source benches/solve.ctl
 source benches/hold.ctl
 tran 10n 5u
 source benches/started.ctl

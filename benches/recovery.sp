@@ -19,7 +19,6 @@ cinj   pulse in 20f
 
 .control
 set check_at = 5.95u
-source benches/solve.ctl
 source benches/hold.ctl
 tran 10n 46u
 source benches/started.ctl

@@ -17,10 +17,10 @@ cinj   pulse in 20f
 
 .control
 set check_at = 5.95u
-source benches/solve.ctl
+source benches/hold.ctl
+setplot $op_plot
 let supply_op = v(vdd)
 set vdd_value = "$&supply_op"
-source benches/hold.ctl
 setplot const
 let vdd_v = $vdd_value
 * compose reads a minus sign as a subtraction, so the sign goes apart

@@ -237,10 +237,10 @@ Transient start off its operating point
    millivolts at pre_out. A tight reltol on every deck fixed the start but drove
    every operating point into the 2 s fallback, so the ac and noise benches,
    which solve many times, ran five to ten times longer. Fixed in
-   benches/hold.ctl, which solves once more at reltol=1e-5 (trtol raised as much,
-   so the time steps stay where they were) and holds in, pre_out and the two bias
-   gates; the worst start of 30 samples fell from 3.6 mV to 0.24 mV in a
-   start-only deck.
+   benches/hold.ctl, through which every transient deck solves at reltol=1e-5
+   (trtol raised as much, so the time steps stay where they were) and holds in,
+   pre_out and the two bias gates; the worst start of 30 samples fell from
+   3.6 mV to 0.24 mV in a start-only deck.
 
 Drawn core
 ----------

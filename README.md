@@ -178,7 +178,7 @@ its operating point. The reset loop, the shaper's baseline holder and the
 nulling mirror at zero current leave nodes that only picoamperes decide. The
 decks solve again with other settings where the first attempt lands off, and
 ngspice's transient fallback runs for 2 s, long enough for the reset loop to
-slew `in` (signoff notes the runs that used it). Each transient solves once more
+slew `in` (signoff notes the runs that used it). Each transient deck solves
 at a tight reltol and starts with `in`, `pre_out` and the preamplifier's two
 filtered bias gates held at that solution, and the run stops if `pre_out` has
 moved more than 1 mV by just before the first pulse. The core's inner nets carry
