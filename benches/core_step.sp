@@ -1,5 +1,6 @@
 * core_step: preamplifier output step per 1000 e, core alone with the shaper's input as its load
 .param cdet=3p qe=1000 in_start=0.83 pre_start=0.9
+.include $ROOT/benches/values.spice
 .include $ROOT/cells/core.spice
 .option gmin=1e-15 num_threads=1
 
@@ -15,15 +16,16 @@ xcore vdd 0 in pre_out pre_out pre_out test vref ibias_pre irst cas cas core
 
 * detector, references and bias currents
 cdet      in 0 {cdet}
-vref_src  vref_s 0 0.9
+vref_src  vref_s 0 {vref_v}
 rref      vref_s vref 10k
 vtest     test 0 0
-ibias_pre vdd ibias_pre 10u
-irst      vdd irst 1n
+ibias_pre vdd ibias_pre {ibias_pre_i}
+irst      vdd irst {irst_i}
 
-* shaper input: R_i and Cs2 to ground
-xri  pre_out ri_mid 0 sky130_fd_pr__res_high_po W=0.35 L=540
-xcs2 ri_mid 0 sky130_fd_pr__cap_mim_m3_1 W=24.88 L=24.88
+* shaper input: its R_i, and its Cs2 of 12.5 units of 9.79 um as one plate of the
+* same area, to ground
+xri  pre_out ri_mid 0 sky130_fd_pr__res_high_po W=0.35 L=243
+xcs2 ri_mid 0 sky130_fd_pr__cap_mim_m3_1 W=34.61 L=34.61
 
 * 1000 e through a bench capacitor of 20 fF, 20 ns edge behind 50 ohm
 vpulse pulse_s 0 PWL(0 0 6u 0 6.02u {qe*1.602177e-19/20f})
@@ -39,31 +41,9 @@ cinj   pulse in 20f
 .ic v(in)={in_start} v(pre_out)={pre_start}
 
 .control
-* The reset loop leaves in to picoamperes, and ngspice can land with the
-* preamplifier at a rail, so the solve is repeated with other settings.
-op
-set tries = 0
-repeat 3
-  if abs(v(pre_out) - v(vref)) gt 0.05
-    if $tries eq 0
-      set vntol = 1e-6
-    end
-    if $tries eq 1
-      set noopiter
-    end
-    if $tries eq 2
-      set vntol = 1e-9
-    end
-    op
-  end
-  let next = $tries + 1
-  set tries = "$&next"
-end
-let pre_err = abs(v(pre_out) - v(vref))
-if pre_err gt 0.05
-  echo "operating point off: pre_out $&pre_err V from vref"
-  quit 1
-end
+set pre = pre_out
+set no_shaper
+source benches/solve.ctl
 
 * the transient starts with in and pre_out held at the operating point
 let in_op = v(in)
@@ -78,8 +58,9 @@ if abs(v(pre_out)[0] - $pre_v) gt 0.001
   quit 1
 end
 
-* Cs2 charges through R_i with about 0.7 us, so the step is read 2 us after the
-* charge, where the reset decay has taken less than 1% of it.
+* Cs2 charges through R_i and the preamplifier's output with about 0.7 us, so the
+* step is read 2 us after the charge: at tt it reads 1.7% below its value 4 us
+* after, and the reset decay has taken less than 1% of it.
 meas tran base avg v(pre_out) from=5.5u to=6u
 meas tran settled avg v(pre_out) from=7.9u to=8.1u
 let before = $pre_v - base

@@ -5,7 +5,8 @@
 * the preamplifier at a rail. The solve is then repeated with other settings,
 * which also hold for the analyses after it. In a sourced script only set reaches
 * the simulator's options, not option. A deck that judges the rail itself
-* sets allow_off; one that opens the loops names its preamplifier net in pre.
+* sets allow_off; one that opens the loops names its preamplifier net in pre;
+* one without the shaper sets no_shaper.
 * ngspice falls back on a pseudo-transient of 10 us when Newton, gmin and source
 * stepping fail. The reset loop needs up to about half a second to slew in from
 * where power-up leaves it, so the fallback runs for 2 s, which settles pre_out
@@ -34,7 +35,10 @@ repeat 3
   set tries = "$&next"
 end
 let pre_err = abs(v($pre) - v(vref))
-let sh_err = abs(v(out_sh) - v(vref_sh))
+let sh_err = 0
+if $?no_shaper eq 0
+  let sh_err = abs(v(out_sh) - v(vref_sh))
+end
 if ($?allow_off eq 0) and ((pre_err gt 0.05) or (sh_err gt 0.02))
   echo "operating point off: pre_out $&pre_err V, out_sh $&sh_err V from their references"
   quit 1

@@ -285,3 +285,12 @@ Nulling sink cascode headroom
    at 1 nA moved pre_out 71 mV at ff_1v98_70C. The change was taken back; the
    thin margin is listed in doc/corners.rst, and a wide-swing cascode with its
    own bias branch is the fix that keeps the ratio.
+
+Core bench loaded by the first shaper
+   benches/core_step.sp loaded pre_out with the first cut's R_i and Cs2 (540 um,
+   one 24.88 um plate), its bias values were typed in apart from the channel's
+   (irst had to be raised in both places), and it carried its own copy of the
+   operating-point retry. It now takes the bench values and benches/solve.ctl,
+   which skips its out_sh check where a deck sets no_shaper, and its load is the
+   present shaper's R_i and Cs2. The heavier load lowered the step from 8.23 to
+   8.16 mV/ke at tt and from 7.16 to 7.09 at ss_1v62_0C (window 6.9 to 9.9).

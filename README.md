@@ -77,10 +77,11 @@ says why. The stability bench also prints each amplifier's open-loop gain at
 regulated cascode's loop gain of about 52 dB.
 
 The core alone (`signoff run signoff/core.toml`, SIGNOFF PASS on commit
-f86b4d1) passes DRC in Magic and KLayout and LVS in netgen. Its own row, the
-preamplifier's step per 1000 e on the extracted core, must lie within 6.9 to
-9.9 mV/ke; it reads 8.23 at tt_1v80_27C, 7.16 at ss_1v62_0C and 9.51 at
-ff_1v98_70C. `.ci/run` on a clean clone of commit 742b737, with both
+f86b4d1 and in every `.ci/run` since) passes DRC in Magic and KLayout and LVS in
+netgen. Its own row, the preamplifier's step per 1000 e on the extracted core
+loaded by the shaper's R_i and Cs2, must lie within 6.9 to 9.9 mV/ke; it reads
+8.16 at tt_1v80_27C, 7.09 at ss_1v62_0C and 9.42 at ff_1v98_70C (`signoff sim
+signoff/core.toml core_step` at each corner). `.ci/run` on a clean clone of commit 742b737, with both
 configurations, took 23 min 44 s of wall time on eight cores, most of it the 30
 mismatch samples of the threshold search (about 150 s each when eight run at
 once); on commit f86b4d1 it had taken 8 min 40 s. The threshold bench of both
