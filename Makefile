@@ -10,8 +10,10 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 RECORDS := signoff/records/channel.toml
 COMMIT   = $(shell git rev-parse --short HEAD)
 LOCKED  := tt_1v80_27C ss_1v62_0C ff_1v98_70C
+CDETS   := 0 1p 3p 5p 10p
+CHARGES := 1000 7000 20000
 
-.PHONY: test unit layout signoff pending main plot clean crossings records
+.PHONY: test unit layout signoff pending main plot clean crossings records noise-cdet bgo linearity efficiency
 
 test: unit layout signoff pending
 
@@ -74,6 +76,50 @@ records: layout
 	  grep -h '^step\|not come' build/records/supply_$$corner/spec/supply/$$corner/run.log \
 	    | tee build/records/supply_$$corner.txt; \
 	done
+
+# Curves of doc/records.rst. Every point is its own signoff run, one at a time,
+# and a point that fails stays in the CSV as failed; the script then exits 1.
+noise-cdet: layout
+	mkdir -p build/records
+	for cdet in $(CDETS); do \
+	  signoff sim $(RECORDS) noise --corner tt_1v80_27C --at cdet=$$cdet --out build/records/noise_$$cdet \
+	    > build/records/noise_$$cdet.log 2>&1 || echo "noise at $$cdet: signoff exited non-zero"; \
+	done
+	python3 tools/curves.py noise $(COMMIT) doc/noise_cdet.csv doc/noise_cdet.png \
+	  $(foreach cdet,$(CDETS),$(cdet)=build/records/noise_$(cdet))
+
+bgo: layout
+	mkdir -p build/records
+	for corner in $(LOCKED); do \
+	  signoff sim $(RECORDS) bgo --corner $$corner --out build/records/bgo_$$corner \
+	    > build/records/bgo_$$corner.log 2>&1 || echo "bgo at $$corner: signoff exited non-zero"; \
+	done
+	python3 tools/curves.py bgo $(COMMIT) doc/bgo.csv doc/bgo.png \
+	  $(foreach corner,$(LOCKED),$(corner)=build/records/bgo_$(corner))
+
+# the model's parameters come from its own bench at each corner
+linearity: layout
+	mkdir -p build/records
+	for corner in $(LOCKED); do \
+	  for charge in $(CHARGES); do \
+	    signoff sim $(RECORDS) gain --corner $$corner --at qe=$$charge --out build/records/gain_$${corner}_$$charge \
+	      > build/records/gain_$${corner}_$$charge.log 2>&1 || echo "gain at $$corner, $$charge e: signoff exited non-zero"; \
+	  done; \
+	  signoff sim $(RECORDS) model --corner $$corner --out build/records/model_$$corner \
+	    > build/records/model_$$corner.log 2>&1 || echo "model at $$corner: signoff exited non-zero"; \
+	done
+	python3 tools/curves.py linearity $(COMMIT) doc/linearity.csv doc/linearity.png build/records/linearity \
+	  $(foreach corner,$(LOCKED),$(foreach charge,$(CHARGES),$(corner):$(charge)=build/records/gain_$(corner)_$(charge))) \
+	  --model $(foreach corner,$(LOCKED),$(corner)=build/records/model_$(corner)/spec/model/$(corner)/model.params)
+
+efficiency: layout
+	mkdir -p build/records
+	signoff sim $(RECORDS) threshold --corner tt_1v80_27C --out build/records/threshold_tt_1v80_27C \
+	  > build/records/threshold_tt_1v80_27C.log 2>&1 || echo "threshold: signoff exited non-zero"
+	signoff sim $(RECORDS) model --corner tt_1v80_27C --out build/records/model_tt_1v80_27C \
+	  > build/records/model_tt_1v80_27C.log 2>&1 || echo "model at tt_1v80_27C: signoff exited non-zero"
+	python3 tools/curves.py efficiency $(COMMIT) doc/efficiency.csv doc/efficiency.png build/records/efficiency \
+	  build/records/threshold_tt_1v80_27C build/records/model_tt_1v80_27C/spec/model/tt_1v80_27C/model.params
 
 clean:
 	rm -rf build
