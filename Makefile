@@ -82,7 +82,7 @@ records: layout
 noise-cdet: layout
 	mkdir -p build/records
 	for cdet in $(CDETS); do \
-	  signoff sim $(RECORDS) noise --corner tt_1v80_27C --at cdet=$$cdet --out build/records/noise_$$cdet \
+	  signoff sim $(RECORDS) noise --samples 0 --corner tt_1v80_27C --at cdet=$$cdet --out build/records/noise_$$cdet \
 	    > build/records/noise_$$cdet.log 2>&1 || echo "noise at $$cdet: signoff exited non-zero"; \
 	done
 	python3 tools/curves.py noise $(COMMIT) doc/noise_cdet.csv doc/noise_cdet.png \
@@ -91,7 +91,7 @@ noise-cdet: layout
 bgo: layout
 	mkdir -p build/records
 	for corner in $(LOCKED); do \
-	  signoff sim $(RECORDS) bgo --corner $$corner --out build/records/bgo_$$corner \
+	  signoff sim $(RECORDS) bgo --samples 0 --corner $$corner --out build/records/bgo_$$corner \
 	    > build/records/bgo_$$corner.log 2>&1 || echo "bgo at $$corner: signoff exited non-zero"; \
 	done
 	python3 tools/curves.py bgo $(COMMIT) doc/bgo.csv doc/bgo.png \
@@ -102,10 +102,10 @@ linearity: layout
 	mkdir -p build/records
 	for corner in $(LOCKED); do \
 	  for charge in $(CHARGES); do \
-	    signoff sim $(RECORDS) gain --corner $$corner --at qe=$$charge --out build/records/gain_$${corner}_$$charge \
+	    signoff sim $(RECORDS) gain --samples 0 --corner $$corner --at qe=$$charge --out build/records/gain_$${corner}_$$charge \
 	      > build/records/gain_$${corner}_$$charge.log 2>&1 || echo "gain at $$corner, $$charge e: signoff exited non-zero"; \
 	  done; \
-	  signoff sim $(RECORDS) model --corner $$corner --out build/records/model_$$corner \
+	  signoff sim $(RECORDS) model --samples 0 --corner $$corner --out build/records/model_$$corner \
 	    > build/records/model_$$corner.log 2>&1 || echo "model at $$corner: signoff exited non-zero"; \
 	done
 	python3 tools/curves.py linearity $(COMMIT) doc/linearity.csv doc/linearity.png build/records/linearity \
@@ -114,9 +114,9 @@ linearity: layout
 
 efficiency: layout
 	mkdir -p build/records
-	signoff sim $(RECORDS) threshold --corner tt_1v80_27C --out build/records/threshold_tt_1v80_27C \
+	signoff sim $(RECORDS) threshold --samples 0 --corner tt_1v80_27C --out build/records/threshold_tt_1v80_27C \
 	  > build/records/threshold_tt_1v80_27C.log 2>&1 || echo "threshold: signoff exited non-zero"
-	signoff sim $(RECORDS) model --corner tt_1v80_27C --out build/records/model_tt_1v80_27C \
+	signoff sim $(RECORDS) model --samples 0 --corner tt_1v80_27C --out build/records/model_tt_1v80_27C \
 	  > build/records/model_tt_1v80_27C.log 2>&1 || echo "model at tt_1v80_27C: signoff exited non-zero"
 	python3 tools/curves.py efficiency $(COMMIT) doc/efficiency.csv doc/efficiency.png build/records/efficiency \
 	  build/records/threshold_tt_1v80_27C build/records/model_tt_1v80_27C/spec/model/tt_1v80_27C/model.params

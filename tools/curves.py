@@ -459,19 +459,34 @@ def linearity_record(commit, csv_path, png_path, build, transistor_points, model
                                  "deviation_pct", "status"], table)
 
     plt = pyplot()
-    figure, axes = small_figure(plt, "Shaped peak against charge")
+    figure, (axes, gain_axes) = plt.subplots(2, 1, figsize=(5.0, 5.0), dpi=100, sharex=True)
+    axes.set_title("Shaped peak against charge", fontsize=9)
+    failed = []
     for index, corner in enumerate(corners):
-        peaks, _ = curves.get(corner, (None, None))
+        peaks, failure = curves.get(corner, (None, None))
         if peaks:
             axes.plot([q / 1000 for q in LINEARITY_CHARGES], peaks, "-", color=f"C{index}", linewidth=1,
                       label=f"{corner} model")
-        points = [(charge, peak) for (point_corner, charge), (peak, _) in transistors.items()
-                  if point_corner == corner and peak is not None]
+            gain_axes.plot([q / 1000 for q in LINEARITY_CHARGES[1:]],
+                           [1000 * peak / q for q, peak in zip(LINEARITY_CHARGES[1:], peaks[1:])],
+                           "-", color=f"C{index}", linewidth=1)
+        elif failure:
+            failed.append(corner)
+        points = sorted((charge, peak) for (point_corner, charge), (peak, _) in transistors.items()
+                        if point_corner == corner and peak is not None)
         if points:
             axes.plot([q / 1000 for q, _ in points], [p for _, p in points], "o", color=f"C{index}", markersize=4,
                       label=f"{corner} transistors")
-    axes.set_xlabel("charge (1000 e)")
+            gain_axes.plot([q / 1000 for q, _ in points], [1000 * p / q for q, p in points], "o",
+                           color=f"C{index}", markersize=4)
+    if failed:
+        axes.text(0.98, 0.04, "model failed at " + ", ".join(failed), transform=axes.transAxes,
+                  ha="right", fontsize=6, color="C3")
+    for panel in (axes, gain_axes):
+        panel.grid(True, alpha=0.3)
+    gain_axes.set_xlabel("charge (1000 e)")
     axes.set_ylabel("shaped peak (mV)")
+    gain_axes.set_ylabel("peak per 1000 e (mV)")
     legend(axes, 6)
     save(figure, png_path, f"make linearity, commit {commit}")
     plt.close(figure)
@@ -554,6 +569,8 @@ def efficiency_record(commit, csv_path, png_path, build, threshold_folder, param
     for charge, detected, _, failure in rows:
         if failure:
             axes.axvline(charge, color="C3", linestyle=":", linewidth=0.8)
+    if model_failure:
+        axes.text(0.98, 0.5, "model failed", transform=axes.transAxes, ha="right", fontsize=7, color="C3")
     axes.set_xlabel("charge (e)")
     axes.set_ylabel("efficiency (%)")
     axes.set_ylim(-2, 102)

@@ -168,6 +168,7 @@ failure is listed in `signoff/pending`.
 | `make layout` | draws the core into build/gds/core.gds |
 | `make crossings` | every row at the five sign-off corners and three more crossings; rewrites doc/corners_table.rst |
 | `make records` | the records of doc/corners.rst: leakage under mismatch, decay at two gmin values, leakage with a trim residual, dead time, start-up with a trim residual, supply steps (build/records/*.txt) |
+| `make noise-cdet`, `make bgo`, `make linearity`, `make efficiency` | the curves of doc/records.rst: noise against detector capacitance, the BGO pulse against a step, gain linearity and hit efficiency (doc/*.csv and doc/*.png) |
 | `make main` | the channel bench at the typical corner, printing each pulse's charge and whether it was a hit |
 | `make plot` | redraws doc/pulses.png |
 | `python3 doc/plot_core.py` | redraws doc/core.png from build/gds/core.gds (run with `$PYTHON_EXE`) |
