@@ -21,7 +21,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
-# reference design, Table 1, at 1 us peaking
+# A 16-Channel Charge Sensitive Amplifier IC for a PIN Photodiode Array Based PET
+# Detector Module, section 4, Table 1: noise against capacitance at 1 us peaking
 REFERENCE_LINE = (173.0, 13.0)
 
 NOISE_FIT_FROM_PF = 1.0
