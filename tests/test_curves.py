@@ -1,5 +1,6 @@
 import csv
 import math
+import os
 import pathlib
 import random
 import statistics
@@ -208,6 +209,9 @@ class FakeModel:
         return pathlib.Path(folder) / "channel"
 
     def run(self, binary, params_file, events, folder, seed=1, idark=0.0, noise=True):
+        # the model runs its binary from the run's folder, so every path must be absolute
+        if not all(pathlib.Path(path).is_absolute() for path in (binary, params_file, folder)):
+            raise RuntimeError("relative path given to the model")
         if any(name in params_file for name in self.broken):
             raise RuntimeError("model run failed")
         peaks = [(time, charge, self.gain_v * charge * (1 - charge / self.compression)) for time, charge in events]
@@ -242,8 +246,9 @@ class LinearityRecord(Output):
         params = self.params("tt_1v80_27C", "ss_1v62_0C")
         params["ff_1v98_70C"] = str(self.folder / "missing.params")
         model = FakeModel(broken=("ss_1v62_0C",))
+        build = os.path.relpath(self.folder / "build")
         fits, failures = curves.linearity_record("abc1234", self.folder / "l.csv", self.folder / "l.png",
-                                                 self.folder / "build", points, params, model=model)
+                                                 build, points, params, model=model)
         self.assertEqual(model.built, 1)
         charges = np.array(curves.LINEARITY_CHARGES, dtype=float)
         peaks = 34.9e-3 * charges * (1 - charges / 400000)
@@ -285,8 +290,8 @@ class EfficiencyRecord(Output):
         params = self.folder / "tt.params"
         params.write_text("gain 1\n")
         curve, threshold, rate, failures = curves.efficiency_record(
-            "abc1234", self.folder / "e.csv", self.folder / "e.png", self.folder / "build", CASES / "threshold",
-            str(params), model=FakeModel(middle=420, width=60, noise_hits=2))
+            "abc1234", self.folder / "e.csv", self.folder / "e.png", os.path.relpath(self.folder / "build"),
+            CASES / "threshold", os.path.relpath(params), model=FakeModel(middle=420, width=60, noise_hits=2))
         self.assertEqual(failures, [])
         self.assertAlmostEqual(curve[0], 420, delta=6)
         self.assertAlmostEqual(curve[1], 60, delta=6)

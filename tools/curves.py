@@ -182,7 +182,7 @@ def efficiency_events(charge, pulses):
 def model_peaks(model, binary, params, folder, charges):
     """The model's noiseless shaped peak in mV for each charge, one event each."""
     events = linearity_events(charges)
-    peaks, _ = model.run(binary, str(params), events, str(folder), seed=1, idark=0.0, noise=False)
+    peaks, _ = model.run(binary, str(pathlib.Path(params).resolve()), events, str(folder), seed=1, idark=0.0, noise=False)
     if len(peaks) != len(events):
         raise RecordError(f"the model gave {len(peaks)} peaks for {len(events)} events")
     result = []
@@ -196,7 +196,7 @@ def model_peaks(model, binary, params, folder, charges):
 def model_efficiency(model, binary, params, folder, charge, pulses, seed):
     """(detected, hits outside every window) for PULSES events of CHARGE."""
     events = efficiency_events(charge, pulses)
-    _, hits = model.run(binary, str(params), events, str(folder), seed=seed, idark=0.0, noise=True)
+    _, hits = model.run(binary, str(pathlib.Path(params).resolve()), events, str(folder), seed=seed, idark=0.0, noise=True)
     detected, outside = model.count_hits([time for time, _ in events], [rise for rise, _ in hits], HIT_WINDOW_US)
     if not 0 <= detected <= pulses or outside < 0:
         raise RecordError(f"{detected} detected and {outside} outside for {pulses} pulses")
@@ -398,7 +398,7 @@ def linearity_record(commit, csv_path, png_path, build, transistor_points, model
     if model_params:
         try:
             model = model or load_model()
-            folder = pathlib.Path(build) / "model"
+            folder = pathlib.Path(build).resolve() / "model"
             folder.mkdir(parents=True, exist_ok=True)
             binary = model.build(str(folder))
         except Exception as error:
@@ -410,7 +410,7 @@ def linearity_record(commit, csv_path, png_path, build, transistor_points, model
         try:
             if not pathlib.Path(params).is_file():
                 raise RecordError(f"{params} does not exist")
-            folder = pathlib.Path(build) / "model" / corner
+            folder = pathlib.Path(build).resolve() / "model" / corner
             folder.mkdir(parents=True, exist_ok=True)
             peaks = model_peaks(model, binary, params, folder, LINEARITY_CHARGES)
             curves[corner] = (peaks, None)
@@ -506,7 +506,7 @@ def efficiency_record(commit, csv_path, png_path, build, threshold_folder, param
         model = model or load_model()
         if not pathlib.Path(params).is_file():
             raise RecordError(f"{params} does not exist")
-        folder = pathlib.Path(build) / "model"
+        folder = pathlib.Path(build).resolve() / "model"
         folder.mkdir(parents=True, exist_ok=True)
         binary = model.build(str(folder))
     except Exception as error:
@@ -516,7 +516,7 @@ def efficiency_record(commit, csv_path, png_path, build, threshold_folder, param
             rows.append((charge, None, None, model_failure))
             continue
         try:
-            folder = pathlib.Path(build) / "model" / f"charge_{charge}"
+            folder = pathlib.Path(build).resolve() / "model" / f"charge_{charge}"
             folder.mkdir(parents=True, exist_ok=True)
             detected, outside = model_efficiency(model, binary, params, folder, charge, EFFICIENCY_PULSES, seed=1 + index)
             rows.append((charge, detected, outside, None))
