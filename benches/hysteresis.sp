@@ -34,5 +34,7 @@ let fall_offset_mv = (v_fall - v(vth)[0]) * 1e3
 echo "rise_offset_mv = $&rise_offset_mv"
 echo "fall_offset_mv = $&fall_offset_mv"
 echo "hyst_mv = $&hyst_mv"
+echo "rise_trip_v = $&v_rise"
+echo "fall_trip_v = $&v_fall"
 .endc
 .end

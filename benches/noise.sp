@@ -29,6 +29,8 @@ source benches/started.ctl
 meas tran base avg v(out_sh) from=5.5u to=6u
 meas tran vpk max v(out_sh) from=6u to=11u
 let volts_per_e = (vpk - base) / 1000
+let peak_mv_per_ke = (vpk - base) * 1e3
+echo "peak_mv_per_ke = $&peak_mv_per_ke"
 let inverse_gain = 1 / volts_per_e
 set gain = "$&volts_per_e"
 alterparam e_per_volt = $&inverse_gain
@@ -39,13 +41,13 @@ reset
 * that the first solve left.
 source benches/solve.ctl
 noise v(enc) vpulse dec 20 100 100meg 1
+echo "Contributions in e rms at out_sh, by device and by noise source:"
+print all
 let enc_rms_e = onoise_total
 let enc_fwhm_e = 2.355 * enc_rms_e
 echo "ENC is estimated from .noise, because devices are silent in a transient."
 echo "gain $gain V per electron at out_sh, noise over 100 Hz to 100 MHz"
 echo "enc_rms_e = $&enc_rms_e"
 echo "enc_fwhm_e = $&enc_fwhm_e"
-echo "Contributions in e rms at out_sh, by device and by noise source:"
-print all
 .endc
 .end
