@@ -11,7 +11,7 @@ RECORDS := signoff/records/channel.toml
 COMMIT   = $(shell git rev-parse --short HEAD)
 LOCKED  := tt_1v80_27C ss_1v62_0C ff_1v98_70C
 
-.PHONY: test unit layout signoff pending main plot clean crossings records
+.PHONY: test unit layout signoff pending main plot datasheet clean crossings records
 
 test: unit layout signoff pending
 
@@ -38,8 +38,20 @@ main:
 	signoff sim signoff/channel.toml channel --corner $(CORNER)
 	@grep -h '^pulse' build/signoff/channel.sim.channel/spec/channel/$(CORNER)/run.log
 
-plot:
-	python3 doc/plot_pulses.py doc/pulses.png
+# Waveforms of the pulses bench at three corners, drawn into doc/pulses.png
+plot: layout
+	mkdir -p build/plot
+	for corner in $(LOCKED); do \
+	  signoff sim $(RECORDS) pulses --corner $$corner --out build/plot/$$corner > build/plot/$$corner.log || exit 1; \
+	  grep -h '^peak\|^hits' build/plot/$$corner/spec/pulses/$$corner/run.log; \
+	done
+	python3 doc/plot_pulses.py build/plot doc/pulses.png $(COMMIT)
+
+# Figure table of the datasheet from the run of signoff/channel.toml in build/
+datasheet:
+	python3 tools/datasheet.py build/signoff/channel/spec/values.csv \
+	  --run "signoff run signoff/channel.toml" --commit $(COMMIT) > build/datasheet_table.rst
+	mv build/datasheet_table.rst doc/datasheet_table.rst
 
 # Every row at the three locked corners and the five crossings. Rows that miss
 # are part of the record, so a miss does not stop the table.

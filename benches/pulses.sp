@@ -1,0 +1,46 @@
+* pulses: out_sh and hit for 700 e and 2000 e, written out for doc/pulses.png
+.param cdet=3p ileak=0
+.include $ROOT/cells/channel.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/start.spice
+.option gmin=1e-15 num_threads=1
+
+xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
+
+vth_src vth_s 0 {vth_v}
+vtest   test  0 0
+
+* 700 e at 10 us and 2000 e more at 30 us on the 20 fF bench capacitor, so the
+* charge is exact at every corner, where the on-chip test capacitor is not.
+.param ke_step={1.602177e-16/20f}
+vpulse pulse_s 0 PWL(0 0 10u 0 10.02u {0.7*ke_step} 30u {0.7*ke_step} 30.02u {2.7*ke_step})
+rpulse pulse_s pulse 50
+cinj   pulse in 20f
+
+.save v(out_sh) v(hit) v(vdd) v(vref) v(vref_sh) v(in) v(xchan.pre_out)
+.save v(xchan.xloops.xcore.xpre_load_gate) v(xchan.xloops.xcore.xpre_shift_gate)
+
+.control
+set check_at = 9.95u
+source benches/hold.ctl
+tran 5n 50u
+source benches/started.ctl
+
+* waveforms into the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata pulses.txt v(out_sh) v(hit)
+
+meas tran base avg v(out_sh) from=9.5u to=10u
+meas tran top_700 max v(out_sh) from=10u to=20u
+meas tran top_2000 max v(out_sh) from=30u to=40u
+let peak_700e_mv = (top_700 - base) * 1e3
+let peak_2000e_mv = (top_2000 - base) * 1e3
+let high = v(hit) gt (v(vdd)/2)
+let n = length(high)
+let hits = mean((high[1,n-1] - high[0,n-2]) gt 0.5) * (n - 1)
+echo "peak_700e_mv = $&peak_700e_mv"
+echo "peak_2000e_mv = $&peak_2000e_mv"
+echo "hits = $&hits"
+.endc
+.end
