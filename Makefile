@@ -43,7 +43,7 @@ plot: layout
 	mkdir -p build/plot
 	for corner in $(LOCKED); do \
 	  signoff sim $(RECORDS) pulses --corner $$corner --out build/plot/$$corner > build/plot/$$corner.log || exit 1; \
-	  grep -h '^peak\|^hits' build/plot/$$corner/spec/pulses/$$corner/run.log; \
+	  grep -h '^peak\|^hits\|^width' build/plot/$$corner/spec/pulses/$$corner/run.log; \
 	done
 	python3 doc/plot_pulses.py build/plot doc/pulses.png $(COMMIT)
 

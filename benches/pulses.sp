@@ -36,11 +36,26 @@ meas tran top_700 max v(out_sh) from=10u to=20u
 meas tran top_2000 max v(out_sh) from=30u to=40u
 let peak_700e_mv = (top_700 - base) * 1e3
 let peak_2000e_mv = (top_2000 - base) * 1e3
+
+* width of hit after each pulse, which is the dead time
 let high = v(hit) gt (v(vdd)/2)
 let n = length(high)
-let hits = mean((high[1,n-1] - high[0,n-2]) gt 0.5) * (n - 1)
+let rising = (high[1,n-1] - high[0,n-2]) gt 0.5
+let falling = (high[0,n-2] - high[1,n-1]) gt 0.5
+let t = time[1,n-1]
+let hits = mean(rising) * (n - 1)
+if abs(hits - 2) gt 0.5
+  echo "$&hits hits where each pulse should give one"
+  quit 1
+end
+let first = t lt 30u
+let second = t ge 30u
+let width_700e_us = (vecmax(falling * first * t) - vecmin(rising * first * t + (1 - rising * first))) * 1e6
+let width_2000e_us = (vecmax(falling * second * t) - vecmin(rising * second * t + (1 - rising * second))) * 1e6
 echo "peak_700e_mv = $&peak_700e_mv"
 echo "peak_2000e_mv = $&peak_2000e_mv"
 echo "hits = $&hits"
+echo "width_700e_us = $&width_700e_us"
+echo "width_2000e_us = $&width_2000e_us"
 .endc
 .end

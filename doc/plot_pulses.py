@@ -38,8 +38,9 @@ def main(runs, png, commit):
         top.plot(time[shown], (shaped[shown] - base) * 1e3, color=colour, lw=1.1, label=corner)
         bottom.plot(time[shown], hit[shown] / supply + 1.3 * row, color=colour, lw=1.1)
     for charge, start in PULSES:
-        top.annotate(f"{charge} e", (start + 1.5, 5 + charge * 0.037), fontsize=8)
+        top.annotate(f"{charge} e", (start + 2.5, charge * 0.03), fontsize=8)
     top.set_ylabel("out_sh - baseline (mV)")
+    top.set_ylim(-8, 90)
     top.legend(fontsize=8, loc="upper right")
     top.grid(alpha=0.3)
     bottom.set_yticks([0.5 + 1.3 * row for row in range(len(CORNERS))], [corner.split("_")[0] for corner, _, _ in CORNERS])
