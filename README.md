@@ -114,11 +114,13 @@ these figures: every gate finger is contacted at both ends, which leaves about
 15 ohm of poly and contacts, estimated at about 6% more series white noise
 power (one end contacted would be about 21%).
 
-![out_sh and hit for 700 e and 2000 e at tt](doc/pulses.png)
+![out_sh and hit for 700 e and 2000 e at three corners](doc/pulses.png)
 
-The plot is made by `make plot` (doc/plot_pulses.py, which needs matplotlib),
-from the first landing's schematic channel; it has not been redrawn for the
-present circuit.
+The plot is made by `make plot`, which runs the pulses bench (`signoff sim
+signoff/records/channel.toml pulses`) at tt_1v80_27C, ss_1v62_0C and
+ff_1v98_70C on the extracted core and draws its waveforms with
+doc/plot_pulses.py (which needs matplotlib). The one here is from commit
+a296d07. doc/datasheet.rst is the channel's datasheet.
 
 ## Ports of `channel`
 
@@ -150,9 +152,9 @@ per channel in a real system. The benches run with `inull` equal to `ileak`.
 | layout/ | `core.py`, the klayout.db script that draws the core |
 | benches/ | ngspice decks, one a bench; `fixture.spice` and `values.spice`, the channel's surroundings; `start.spice` and the control scripts `solve.ctl`, `hold.ctl` and `started.ctl`, which every deck shares for its operating point; `saturated.py`, which finds the core's fingers in an extracted netlist for the headroom bench |
 | signoff/ | the sign-off configurations of the channel and of the core, the locked limits, the pending list, and `records/`, the crossings and records outside CI |
-| tools/ | `records.py`, the summaries of `make crossings` and `make records` |
+| tools/ | `records.py`, the summaries of `make crossings` and `make records`; `datasheet.py`, the datasheet's figure table |
 | tests/ | the netlist rule checker and the tests of the scripts, their cases, and the planted faults |
-| doc/ | design review, design failures, corners and records, the plot scripts |
+| doc/ | datasheet, design review, design failures, corners and records, the plot scripts |
 
 ## Running it
 
@@ -169,7 +171,8 @@ failure is listed in `signoff/pending`.
 | `make crossings` | every row at the five sign-off corners and three more crossings; rewrites doc/corners_table.rst |
 | `make records` | the records of doc/corners.rst: leakage under mismatch, decay at two gmin values, leakage with a trim residual, dead time, start-up with a trim residual, supply steps (build/records/*.txt) |
 | `make main` | the channel bench at the typical corner, printing each pulse's charge and whether it was a hit |
-| `make plot` | redraws doc/pulses.png |
+| `make plot` | runs the pulses bench at three corners and redraws doc/pulses.png |
+| `make datasheet` | rewrites doc/datasheet_table.rst from the last `signoff run signoff/channel.toml` in build/ |
 | `python3 doc/plot_core.py` | redraws doc/core.png from build/gds/core.gds (run with `$PYTHON_EXE`) |
 | `signoff sim signoff/channel.toml BENCH --corner tt_1v80_27C` | one bench at one corner, while designing |
 
