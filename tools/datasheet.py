@@ -62,7 +62,7 @@ def read_config(path, root=ROOT):
 
 
 def read_pending(text, config_name):
-    """The keys of the pending list that name rows of the spec check, as (row pattern) or None for all rows."""
+    """Row patterns of the configuration's pending keys NAME:spec:ROW; NAME:spec alone covers every row."""
     patterns = []
     for line in text.splitlines():
         if not line.strip() or line.lstrip().startswith("#"):
