@@ -109,7 +109,8 @@ bgo: layout
 	python3 tools/curves.py bgo $(COMMIT) doc/bgo.csv doc/bgo.png \
 	  $(foreach corner,$(LOCKED),$(corner)=build/records/bgo_$(corner))
 
-# the model's parameters come from its own bench at each corner
+# The model's parameters come from its own bench at each corner. The efficiency
+# record runs that bench into a folder of its own, so the two targets can run at once.
 linearity: layout
 	mkdir -p build/records
 	for corner in $(LOCKED); do \
@@ -128,10 +129,10 @@ efficiency: layout
 	mkdir -p build/records
 	signoff sim $(RECORDS) threshold --samples 0 --corner tt_1v80_27C --out build/records/threshold_tt_1v80_27C \
 	  > build/records/threshold_tt_1v80_27C.log 2>&1 || echo "threshold: signoff exited non-zero"
-	signoff sim $(RECORDS) model --samples 0 --corner tt_1v80_27C --out build/records/model_tt_1v80_27C \
-	  > build/records/model_tt_1v80_27C.log 2>&1 || echo "model at tt_1v80_27C: signoff exited non-zero"
+	signoff sim $(RECORDS) model --samples 0 --corner tt_1v80_27C --out build/records/efficiency_model \
+	  > build/records/efficiency_model.log 2>&1 || echo "model at tt_1v80_27C: signoff exited non-zero"
 	python3 tools/curves.py efficiency $(COMMIT) doc/efficiency.csv doc/efficiency.png build/records/efficiency \
-	  build/records/threshold_tt_1v80_27C build/records/model_tt_1v80_27C/spec/model/tt_1v80_27C/model.params
+	  build/records/threshold_tt_1v80_27C build/records/efficiency_model/spec/model/tt_1v80_27C/model.params
 
 clean:
 	rm -rf build

@@ -222,6 +222,11 @@ class FakeModel:
             hits += [(events[0][0] + 10.0 + 20.0 * k, events[0][0] + 11.0 + 20.0 * k) for k in range(self.noise_hits)]
         return peaks, sorted(hits)
 
+    def read_params(self, params_file):
+        if not pathlib.Path(params_file).is_file():
+            raise RuntimeError("no parameter file")
+        return {"baseline_v": 0.5, "trip_rise_v": 0.5 + self.gain_v * self.middle}, []
+
     @staticmethod
     def count_hits(event_times, rise_times, window_us):
         detected = sum(1 for time in event_times if any(time <= rise <= time + window_us for rise in rise_times))
@@ -298,6 +303,8 @@ class EfficiencyRecord(Output):
         self.assertEqual(threshold, 351.5625)
         self.assertAlmostEqual(rate[0], 2 / 0.04)
         header, rows = read_csv(self.folder / "e.csv")
+        # the fake model's 1000 e peak is compressed by 0.25%
+        self.assertIn(f"rising trip {420 / (1 - 1000 / 400000):.1f} e", header[5])
         self.assertEqual(len(rows), 21)
         self.assertEqual(rows[0]["hits_outside"], "2")
         self.assertEqual(rows[-1]["efficiency_pct"], "100")

@@ -523,6 +523,19 @@ def efficiency_record(commit, csv_path, png_path, build, threshold_folder, param
         except Exception as error:
             rows.append((charge, None, None, f"model: {error}"))
 
+    # the model's comparator trips at a fixed level, so its trip in electrons is
+    # that level over the model's own noiseless gain
+    trip, trip_failure = None, model_failure
+    if not model_failure:
+        try:
+            values, _ = model.read_params(params)
+            folder = pathlib.Path(build).resolve() / "model" / "gain"
+            folder.mkdir(parents=True, exist_ok=True)
+            gain_mv = model_peaks(model, binary, params, folder, [1000])[0]
+            trip = 1000 * 1e3 * (values["trip_rise_v"] - values["baseline_v"]) / gain_mv
+        except Exception as error:
+            trip_failure = f"model trip: {error}"
+
     good = [row for row in rows if row[1] is not None]
     curve, curve_failure = None, None
     try:
@@ -542,6 +555,8 @@ def efficiency_record(commit, csv_path, png_path, build, threshold_folder, param
                   else f"transistor threshold failed: {threshold_failure}")
     if curve and threshold is not None:
         header.append(f"50% point less transistor threshold {curve[0] - threshold:+.1f} e")
+    header.append(f"model's rising trip {trip:.1f} e without noise (trip_rise_v above baseline_v over the model's 1000 e peak)"
+                  if trip is not None else f"model's rising trip failed: {trip_failure}")
     if rate:
         header.append(f"noise hits at zero charge: {zero[1] + zero[2]} in {1e3 * seconds:g} ms, "
                       f"{rate[0]:.3g} per s (95% upper bound {rate[1]:.3g} per s)")
@@ -567,6 +582,8 @@ def efficiency_record(commit, csv_path, png_path, build, threshold_folder, param
                   label=f"fit, 50% at {curve[0]:.0f} e")
     if threshold is not None:
         axes.axvline(threshold, color="C1", linestyle="--", label=f"transistor threshold {threshold:.0f} e")
+    if trip is not None:
+        axes.axvline(trip, color="C2", linestyle="-.", label=f"model trip without noise {trip:.0f} e")
     for charge, detected, _, failure in rows:
         if failure:
             axes.axvline(charge, color="C3", linestyle=":", linewidth=0.8)
@@ -584,6 +601,8 @@ def efficiency_record(commit, csv_path, png_path, build, threshold_folder, param
         failures.append(f"S-curve: {curve_failure}")
     if threshold_failure:
         failures.append(f"threshold: {threshold_failure}")
+    if trip_failure and not model_failure:
+        failures.append(trip_failure)
     return curve, threshold, rate, failures
 
 
