@@ -9,7 +9,9 @@ to 20000 e, and the hit efficiency is measured around the threshold. Each
 record is a make target outside CI. It writes a CSV and a PNG into doc/, both
 naming the commit that made them, and a point that fails to simulate stays in
 the CSV as failed. Every transistor figure below is from the extracted core
-with the other blocks on their schematics.
+with the other blocks on their schematics. The noise and BGO records were made
+on commit eb207cc, before the model was merged; the merge changed no cell and,
+of the decks that they use, only the order in which the noise bench prints.
 
 Noise against detector capacitance
 ----------------------------------
@@ -128,45 +130,51 @@ Gain linearity
 --------------
 
 ``make linearity`` runs the gain bench at 1000, 7000 and 20000 e at the three
-locked corners. The bench prints the shaped peak in mV for the charge that it
-is given, under a name per 1000 e because the sign-off row runs it at 1000 e,
-so the last column divides by the charge.
+locked corners, and the model without its noise from 0 to 20000 e in steps of
+500 e. Each model pulse comes 2 ms after the last, so that the preamplifier's
+reset decay has gone. The model's parameters come from its own bench at the
+same corner, in the same make run. The gain bench prints the shaped peak in mV
+for the charge that it is given, under a name per 1000 e because the sign-off
+row runs it at 1000 e.
+
+The model's integral non-linearity is the largest deviation of a model point
+from the least-squares line through all 41 model points of its corner, in
+percent of the model's peak at 20000 e. It is 0.17% at tt_1v80_27C, 0.12% at
+ss_1v62_0C and 0.45% at ff_1v98_70C, each at 20000 e.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - 1000 e (mV)
-     - 7000 e (mV)
-     - 20000 e (mV)
-     - Per 1000 e at 1000 / 7000 / 20000 e (mV)
+     - Model non-linearity (%)
+     - Model per 1000 e at 1000 / 7000 / 20000 e (mV)
+     - Transistors per 1000 e at 1000 / 7000 / 20000 e (mV)
+     - Transistors at 20000 e from the model's line (%)
    * - tt_1v80_27C
-     - 34.87
-     - 243.4
-     - 684.5
+     - 0.17
+     - 35.06 / 35.04 / 34.88
      - 34.87 / 34.77 / 34.23
+     - -2.1
    * - ss_1v62_0C
-     - 31.02
-     - 215.4
-     - 581.5
+     - 0.12
+     - 31.13 / 31.11 / 31.02
      - 31.02 / 30.77 / 29.08
+     - -6.4
    * - ff_1v98_70C
-     - 38.44
-     - 267.9
-     - 748.5
+     - 0.45
+     - 38.83 / 38.76 / 38.32
      - 38.44 / 38.27 / 37.43
+     - -2.8
 
-From ``make linearity`` on commit 0f73475 (doc/linearity.csv). From 1000 to
-20000 e the peak per 1000 e falls by 1.8% at tt, 2.6% at ff_1v98_70C and 6.3%
-at ss_1v62_0C, the corner of the lowest supply.
-
-The model's curve from 0 to 20000 e in steps of 500 e, each pulse 2 ms after
-the last so that the preamplifier's reset decay has gone, and its integral
-non-linearity have not been run: the model was not in the project when this
-record was made, so the CSV carries the model's points as failed. The
-non-linearity will be the largest deviation of a model point from the
-least-squares line through all 41 model points of its corner, in percent of
-the model's peak at 20000 e.
+From ``make linearity`` on commit 36c81a9 (doc/linearity.csv). At 1000 e the
+model lies 0.35% to 1.0% above the transistors, as in the model's agreement
+row. The transistors compress more than the model. From 1000 to 20000 e their
+peak per 1000 e falls by 1.8% at tt, 2.6% at ff_1v98_70C and 6.3% at
+ss_1v62_0C, the corner of the lowest supply, while the model's falls by 0.5%,
+1.3% and 0.3%. The model takes its large-signal curve from the preamplifier
+driven alone, so the compression that arises after the preamplifier is not in
+it. Above about 7000 e the model therefore overstates the peak, by up to 6.4%
+at ss_1v62_0C.
 
 .. image:: linearity.png
 
@@ -177,14 +185,40 @@ Hit efficiency
 noise on and no dark current: 21 charges from 0 to 1000 e in steps of 50 e,
 2000 pulses 20 us apart at each, with the seeds 1 to 21. A pulse counts as
 detected when ``hit`` rises within 5 us of it, and every other rise is a noise
-hit. The 50% point and the width (the noise in e rms) come from a weighted
-probit fit to the points between none and all detected, and the 50% point is
-set beside the threshold bench's nominal sample at tt. The rate of noise hits
-is taken at zero charge, over 40 ms, with its 95% upper bound.
+hit. The 50% point and the width come from a weighted probit fit to the points
+between none and all detected. The rate of noise hits is taken at zero charge.
 
-The transistor threshold is 337.9 e at the rising trip, from the nominal
-sample of the threshold bench at tt_1v80_27C (``make efficiency`` on commit
-0f73475). The bench's binary search resolves about 4 e, and ``vth`` is set
-for 350 e. The model's S-curve, its 50% point and the rate of noise hits have
-not been run, because the model was not in the project when this record was
-made. doc/efficiency.csv carries every model point as failed.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - 50% point, model with noise
+     - 217.9 e
+   * - Width of the S-curve (rms)
+     - 74.9 e
+   * - Rising trip of the model without noise
+     - 303.3 e
+   * - Threshold of the transistors (threshold bench, nominal sample)
+     - 337.9 e
+   * - Efficiency at 400 e and at 700 e
+     - 99.65% and 100% (2000 of 2000)
+   * - Noise hits at zero charge
+     - 69 in 40 ms, 1.7 kHz (95% upper bound 2.1 kHz)
+
+From ``make efficiency`` on commit 36c81a9 (doc/efficiency.csv). The width
+agrees with the channel's noise of 80 e rms. The 50% point lies 120 e below
+the transistor threshold, for two reasons. The model's comparator trips at the
+level that the comparator block shows under a slow ramp, 303 e, while the
+transistor channel trips at 338 e on a 1 us pulse. We take the 35 e between
+them as the overdrive that the comparator needs to flip within the pulse. (The
+threshold bench's binary search resolves about 4 e, and ``vth`` is set for
+350 e.) The rest, about one sigma, is the noise. A pulse is
+detected if ``hit`` rises anywhere near its peak, where the noise has several
+independent chances to lift it over the trip, so half the pulses are caught
+well below the trip. The trip sits 3.8 sigma above the baseline, which gives
+the 1.7 kHz of noise hits with no charge. The model therefore reads more
+efficient near the threshold and noisier than a comparator with the
+transistors' overdrive would be.
+
+.. image:: efficiency.png
