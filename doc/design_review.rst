@@ -201,12 +201,13 @@ from the runs.
        sits in series with R_i, so a model built from a shaper driven from
        50 ohm reads 4.5 to 7% high.
      - blocks model agreement
-     - The model will take R_out from a block simulation at each corner. The
-       shaper now uses R_out on purpose: R_i is 228 kOhm, so R_out is about a
+     - The model takes R_out from an AC run of the core alone at each corner
+       (58 to 87 kOhm), and tau_i from the shaper driven through R_out. The
+       shaper uses R_out on purpose: R_i is 228 kOhm, so R_out is about a
        quarter of tau_i and narrows the peaking spread, because it follows
        neither passive corner.
-     - Row ``model_agreement``: not yet run (the model is not written, listed
-       in signoff/pending).
+     - Row ``model_agreement`` at the five corners (0.35 to 1.02%,
+       doc/model.rst); planted fault ``pre_out_load``.
    * - 15
      - Start-up is set by the holder, whose capacitor tied to vdd starts at the
        wrong rail and holds ``hit`` high for about 0.5 s; the vdd tie also
