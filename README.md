@@ -122,6 +122,20 @@ ff_1v98_70C on the extracted core and draws its waveforms with
 doc/plot_pulses.py (which needs matplotlib). The one here is from commit
 a296d07. doc/datasheet.rst is the channel's datasheet.
 
+## Model
+
+`model/channel.sv` is a real-number SystemVerilog model of the channel, run in
+Verilator, for chip-level simulation: charge events and the dark current in,
+`out_sh` and `hit` out. The command bench `model` drives the core, the shaper
+and the comparator alone at each corner, fits the model's parameters, writes
+them into its run folder, and compares the model's shaped peak at 1000 e with
+the channel's transient of the same run (row model_agreement). doc/model.rst
+gives its equations and the agreement at the five corners, and doc/records.rst
+the curves made with it.
+
+The channel has no logic. It is continuous-time with no clock, so there is no
+logic bench and no place-and-route flow.
+
 ## Ports of `channel`
 
 | Port | Kind | Bench value | Role |
@@ -150,6 +164,7 @@ per channel in a real system. The benches run with `inull` equal to `ileak`.
 |---|---|
 | cells/ | one SPICE subcircuit a block; `core.spice`, the drawn leaf (preamplifier, reset loop, Cf and test capacitor); `channel.spice`, the top level |
 | layout/ | `core.py`, the klayout.db script that draws the core |
+| model/ | `channel.sv`, the real-number model of the channel, and `channel_tb.sv`, its testbench; `characterise.py`, the command of the `model` bench; `channel_model.py`, its fits, build and runs (doc/model.rst) |
 | benches/ | ngspice decks, one a bench; `fixture.spice` and `values.spice`, the channel's surroundings; `start.spice` and the control scripts `solve.ctl`, `hold.ctl` and `started.ctl`, which every deck shares for its operating point; `saturated.py`, which finds the core's fingers in an extracted netlist for the headroom bench |
 | signoff/ | the sign-off configurations of the channel and of the core, the locked limits, the pending list, and `records/`, the crossings and records outside CI |
 | tools/ | `records.py`, the summaries of `make crossings` and `make records`; `datasheet.py`, the datasheet's figure table |
@@ -159,8 +174,8 @@ per channel in a real system. The benches run with `inull` equal to `ileak`.
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on the machine, with
-ngspice, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`, and
-`$PYTHON_EXE` with the klayout module. The last line of `signoff run` is the
+ngspice, Magic, netgen, KLayout, Verilator and the SKY130 PDK under `$PDK_ROOT`,
+`$PYTHON_EXE` with the klayout module, and NumPy in `python3`. The last line of `signoff run` is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is listed in `signoff/pending`.
 
