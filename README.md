@@ -167,7 +167,7 @@ per channel in a real system. The benches run with `inull` equal to `ileak`.
 | model/ | `channel.sv`, the real-number model of the channel, and `channel_tb.sv`, its testbench; `characterise.py`, the command of the `model` bench; `channel_model.py`, its fits, build and runs (doc/model.rst) |
 | benches/ | ngspice decks, one a bench; `fixture.spice` and `values.spice`, the channel's surroundings; `start.spice` and the control scripts `solve.ctl`, `hold.ctl` and `started.ctl`, which every deck shares for its operating point; `saturated.py`, which finds the core's fingers in an extracted netlist for the headroom bench |
 | signoff/ | the sign-off configurations of the channel and of the core, the locked limits, the pending list, and `records/`, the crossings and records outside CI |
-| tools/ | `records.py`, the summaries of `make crossings` and `make records`; `datasheet.py`, the datasheet's figure table |
+| tools/ | `records.py`, the summaries of `make crossings` and `make records`; `curves.py`, the fits, counts and tables of doc/records.rst; `datasheet.py`, the datasheet's figure table |
 | tests/ | the netlist rule checker and the tests of the scripts, their cases, and the planted faults |
 | doc/ | datasheet, design review, design failures, corners and records, the plot scripts |
 
