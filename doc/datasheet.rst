@@ -439,13 +439,14 @@ A BGO pulse against a step
 The gain, the threshold and every row are measured with steps of charge, while
 BGO gives its light with a decay of 300 ns. Part of the charge then arrives
 after the shaper has begun to fall, so the peak is lower and later than for a
-step. The two real poles of the shaper alone (tau_i = 1.2 tau_d, peaking 0.99
-us) give 95% of a step's peak for an exponential current of 300 ns, 0.37 us
-later, and 92% to 97% from the fastest to the slowest corner. A threshold of
-350 e for a step is then about 370 e of BGO charge at tt. This is a hand
-estimate. The channel's own figure is ``make bgo`` (doc/records.rst).
+step. Two ideal real poles with the same peaking time would give about 95% of
+a step's peak for an exponential current of 300 ns, about 0.37 us later.
 
-Recorded gain for a BGO pulse against a step: not yet recorded.
+The channel itself, with 2000 e as a step and as a 300 ns exponential current
+(``make bgo`` on commit eb207cc, doc/records.rst), gives 93.4% of the step's
+peak at tt_1v80_27C (65.22 against 69.82 mV), 95.1% at ss_1v62_0C and 91.3% at
+ff_1v98_70C, with the peak about 0.36 us later. A threshold of 350 e for a step
+is then about 375 e of BGO charge at tt.
 
 Changes from the reference design
 ---------------------------------
