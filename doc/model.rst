@@ -102,6 +102,25 @@ holds ``pre_out`` within 50 mV of ``vref`` only up to about 6 pA of net input
 current (doc/datasheet.rst), and the model's linear decay does not show that
 limit.
 
+Limits of the model
+-------------------
+
+The records made with the model (doc/records.rst) show where it departs from
+the transistors, and these stay as they are:
+
+- Compression after the preamplifier is missing. The model takes its
+  large-signal curve from the core alone, while the shaper's Gf compresses as
+  well, so at 20000 e the transistors' peak is 2.1% (tt), 6.4% (ss_1v62_0C) and
+  2.8% (ff_1v98_70C) below the model's (``make linearity`` on commit 36c81a9).
+- The comparator has no delay and no overdrive. Its trips are the slow-ramp
+  levels, while the circuit needs some overdrive to flip on a 1 us pulse, so
+  the model's hit threshold is lower than the transistors'. Without noise it
+  fires at 303 e, and with noise its 50% point is 218 e, against 338 e for
+  the nominal transistor sample at tt (``make efficiency`` on commit 36c81a9).
+  The efficiency figure at 700 e is therefore slightly favourable.
+- The reset decay is linear, so the saturation of the reset pair at a few
+  picoamperes of mean current is not modelled.
+
 Running the model
 -----------------
 
