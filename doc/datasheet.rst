@@ -162,9 +162,9 @@ transient.
 The table is made by ``make datasheet`` (tools/datasheet.py) from the
 spec/values.csv of ``signoff run signoff/channel.toml``, the limits of
 signoff/channel.limits.toml and signoff/channel.toml, and signoff/pending. Its
-first line names the run and the commit. The copy committed here comes from the
-run of commit fc480f2 in a clean clone, which has no model yet, so its three
-model rows are open.
+first line names the run and the commit. The copy committed here comes from
+``.ci/run`` in a clean clone of commit 059f0be, whose ``signoff run`` of both
+configurations gave SIGNOFF PASS.
 
 .. include:: datasheet_table.rst
 

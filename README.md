@@ -42,8 +42,9 @@ loads. That run holds the five corners of the sign-off (the three locked ones
 and ff_1v98_0C_rclow and ss_1v62_70C_rchigh) and three more crossings of the
 specification's ranges; doc/corners.rst has every value at every corner. signoff
 calls every figure "met on the schematic" while any block is a schematic. The
-verdict of `signoff run signoff/channel.toml` is SIGNOFF OPEN, because the model
-row has no bench yet (see signoff/pending).
+verdict of `signoff run signoff/channel.toml` in `.ci/run` on a clean clone of
+commit 059f0be is SIGNOFF PASS, with the model row and both stretch rows met;
+its figures at the five corners are in doc/datasheet.rst.
 
 | Row | Limit | Worst of the five corners | Corner of worst | tt_1v80_27C |
 |---|---|---|---|---|
@@ -67,7 +68,9 @@ row has no bench yet (see signoff/pending).
 | Comparator hysteresis | at least 3 mV | 5.70 | ff_1v98_0C_rclow | 6.18 |
 | Comparator hysteresis, every mismatch sample (tt and the two fast corners) | at least 3 mV | 4.06 | ff_1v98_0C_rclow sample 8 | 4.51 |
 | Reset decay (back to 1/e after 2000 e) | 150 to 300 us | 262.3 | ss_1v62_0C (182.5 at ff_1v98_70C) | 243.8 |
-| Model gain against transistors | at most 5% | not measured | | no model yet |
+| Model gain against transistors (commit 059f0be) | at most 5% | 1.02 | ff_1v98_70C | 0.56 |
+| Stretch: noise with 200 pA nulled dark current (model, commit 059f0be) | at most 350 e fwhm | | | 236.5 |
+| Stretch: hit efficiency at 700 e (model, commit 059f0be) | at least 99% | | | 99.5 |
 
 The rows from start-up down to the reset decay, but the locked start-up row,
 are the project's own, in `signoff/channel.toml`. The headroom row keeps only
@@ -81,12 +84,11 @@ f86b4d1 and in every `.ci/run` since) passes DRC in Magic and KLayout and LVS in
 netgen. Its own row, the preamplifier's step per 1000 e on the extracted core
 loaded by the shaper's R_i and Cs2, must lie within 6.9 to 9.9 mV/ke; it reads
 8.16 at tt_1v80_27C, 7.09 at ss_1v62_0C and 9.42 at ff_1v98_70C (`signoff sim
-signoff/core.toml core_step` at each corner). `.ci/run` on a clean clone of commit 742b737, with both
-configurations, took 23 min 44 s of wall time on eight cores, most of it the 30
-mismatch samples of the threshold search (about 150 s each when eight run at
-once); on commit f86b4d1 it had taken 8 min 40 s. The threshold bench of both
-commits, run side by side on the same machine, took the same time (1458 s and
-1429 s), so the difference is the machine's speed and load, not the decks.
+signoff/core.toml core_step` at each corner). `.ci/run` on a clean clone of
+commit 059f0be, with both configurations and an empty HOME, took 30 min 42 s of
+wall time on eight cores: 1378 s for the channel's rows, most of it the 30
+mismatch samples of the threshold search, and 396 s for its three planted
+faults.
 
 ### Noise
 
