@@ -36,7 +36,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-main:
+main: layout
 	signoff sim signoff/channel.toml channel --corner $(CORNER)
 	@grep -h '^pulse' build/signoff/channel.sim.channel/spec/channel/$(CORNER)/run.log
 
