@@ -9,6 +9,17 @@ single channel of the LBL 16-channel PET charge-sensitive amplifier (A 16-Channe
 Charge Sensitive Amplifier IC for a PIN Photodiode Array Based PET Detector
 Module, section 3) from 1.2 um at 5 V to 1.8 V, at about a thirteenth of its power.
 
+On a fresh machine that carries the kit's tools (below, under Running it), two
+commands from a fresh clone:
+
+```
+make main      # draws the core, then runs the channel's pulse train at tt and prints each pulse's charge and hit
+bash .ci/run   # installs the Python packages the tests import, then make test: tests, layout, signoff run on every configuration
+```
+
+`signoff` is the project's sign-off command, installed on the machine. Only
+SIGNOFF PASS, the last line of `signoff run`, is signed off.
+
 ```
  test ─┤├─ Ctest 20f       ┌── Cf 20f (5 x 100f) ──┐                 ┌────── Cf2 198f ──────┐
                  in ───────┤       preamp          ├── pre_out ── R_i ─┤├ Cs2 ─┤  shaper amplifier    ├── out_sh ─┬─ 2 pF sampling load
@@ -177,7 +188,8 @@ per channel in a real system. The benches run with `inull` equal to `ileak`.
 
 The project needs `signoff`, the sign-off command installed on the machine, with
 ngspice, Magic, netgen, KLayout, Verilator and the SKY130 PDK under `$PDK_ROOT`,
-`$PYTHON_EXE` with the klayout module, and NumPy in `python3`. The last line of `signoff run` is the
+`$PYTHON_EXE` with the klayout module, and NumPy and matplotlib in `python3`
+(`.ci/run` installs those two where they are missing). The last line of `signoff run` is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is listed in `signoff/pending`.
 
