@@ -9,22 +9,6 @@ import records
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "records"
 
 
-class FigureInLog(unittest.TestCase):
-    def test_known_value(self):
-        log = "op done\nbaseline_shift_mv = 47.086\nngspice-45 done\n"
-        self.assertEqual(records.figure_in_log(log, "baseline_shift_mv"), 47.086)
-
-    def test_other_names_are_not_taken(self):
-        log = "baseline_shift = 1\nbaseline_shift_mv = 2.5\n"
-        self.assertEqual(records.figure_in_log(log, "baseline_shift_mv"), 2.5)
-
-    def test_missing_garbled_or_repeated_fails(self):
-        for log in ["", "baseline_shift_mv = nan?\n", "baseline_shift_mv = 1\nbaseline_shift_mv = 2\n"]:
-            with self.subTest(log=log):
-                with self.assertRaises(records.RecordError):
-                    records.figure_in_log(log, "baseline_shift_mv")
-
-
 class SampleFigures(unittest.TestCase):
     def folder(self, logs):
         top = tempfile.TemporaryDirectory()

@@ -11,29 +11,13 @@ import pathlib
 import re
 import sys
 
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+from printed import FigureError, figure
+
 SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
 
 
 class RecordError(ValueError):
     pass
-
-
-def figure_in_log(text, name):
-    """The value printed as 'name = number' in a run log; exactly one must be there."""
-    found = []
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match and match.group(1) == name:
-            try:
-                found.append(float(match.group(2)))
-            except ValueError:
-                raise RecordError(f"{name} is printed as {match.group(2)!r}, not a number")
-    if not found:
-        raise RecordError(f"{name} is not printed")
-    if len(found) > 1:
-        raise RecordError(f"{name} is printed {len(found)} times")
-    return found[0]
 
 
 def sample_figures(folder, bench, name):
@@ -50,8 +34,8 @@ def sample_figures(folder, bench, name):
         if not log.is_file():
             raise RecordError(f"{log} is missing")
         try:
-            values[int(match.group(1))] = figure_in_log(log.read_text(errors="replace"), name)
-        except RecordError as error:
+            values[int(match.group(1))] = figure(log.read_text(errors="replace"), name)
+        except FigureError as error:
             raise RecordError(f"{log}: {error}")
     if not values:
         raise RecordError(f"{runs} holds no sample runs")
