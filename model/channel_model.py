@@ -5,6 +5,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 # one thread for the fits, as for ngspice
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -13,13 +14,23 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+from printed import figure  # noqa: E402
+
 SOURCES = [ROOT / "model" / "channel.sv", ROOT / "model" / "channel_tb.sv"]
 ELECTRON = 1.602177e-19
 CURVE_CHARGES = [1000, 2000, 5000, 10000, 15000, 20000]
 NAMES = ["tau_r_s", "tau_i_s", "tau_d_s", "shaper_gain", "baseline_v",
          "trip_rise_v", "trip_fall_v", "noise_rms_v"]
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# Hit efficiency, one definition for the row efficiency_700e and the record
+EFFICIENCY_PULSES = 2000
+EFFICIENCY_FIRST_US = 100.0
+EFFICIENCY_SPACING_US = 100.0
+EFFICIENCY_DARK_A = 200e-12
+HIT_WINDOW_US = 3.0
+
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                          r"no such command|unable to open|is not available or has zero length", re.I | re.M)
 
@@ -29,20 +40,6 @@ class ModelError(RuntimeError):
 
 
 # ngspice output
-
-def figure(text, name):
-    """The number printed once as 'name = number' in a log."""
-    found = [m.group(2) for m in map(FIGURE_LINE.match, text.splitlines()) if m and m.group(1) == name]
-    if len(found) != 1:
-        raise ModelError(f"{name} is printed {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise ModelError(f"{name} is printed as {found[0]!r}, not a number") from None
-    if not math.isfinite(value):
-        raise ModelError(f"{name} is {value}")
-    return value
-
 
 def read_wave(path):
     """Time and value columns of a wrdata file, time rising."""
@@ -81,6 +78,24 @@ def spice_deck(template, header, netlist, params=None):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
+def deck_params(path):
+    """{name: value text} of the .param lines of a deck or an included file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].lower() != ".param":
+            continue
+        for field in fields[1:]:
+            name, separator, value = field.partition("=")
+            if not separator or not name or not value:
+                raise ModelError(f"{path}: cannot read {field!r} in {line!r}")
+            values[name] = value
+    return values
+
+
 def run_spice(deck, folder, name):
     """Run one deck in batch mode in its folder; the log, or an error."""
     folder = pathlib.Path(folder)
@@ -101,6 +116,16 @@ def run_spice(deck, folder, name):
 
 
 # shaper fit
+
+def step_peak(time, value, step_time, window=9e-6):
+    """Largest rise of a step response within WINDOW after the step, over its mean in the 0.5 us before."""
+    time, value = np.asarray(time), np.asarray(value)
+    before = (time >= step_time - 0.5e-6) & (time < step_time)
+    after = (time >= step_time) & (time <= step_time + window)
+    if np.count_nonzero(before) < 5 or time[-1] < step_time + window:
+        raise ModelError("the step response does not cover 0.5 us before the step and the window after it")
+    return float(np.max(value[after]) - np.mean(value[before]))
+
 
 def two_pole(time, gain, tau_i, tau_d):
     """Step response per volt of A s tau_d / ((1 + s tau_d)(1 + s tau_i)), zero before the step."""
@@ -331,6 +356,47 @@ def noise_rms(binary, params, folder, seed=1, idark=0.0, settle_us=50.0, length_
     _, _, output = simulate(binary, params, [], folder, seed=seed, idark=idark, noise=True,
                             stop_us=settle_us + length_us, stats_from_us=settle_us)
     return figure(output, "rms_v")
+
+
+def threshold(binary, params, folder, low=0.0, high=1000.0, steps=20):
+    """Charge at which the noiseless model's hit first rises, by bisection as benches/threshold.sp searches."""
+    folder = pathlib.Path(folder)
+
+    def fires(charge):
+        _, hits = run(binary, params, [(20.0, charge)], folder, noise=False)
+        return any(20.0 <= rise <= 20.0 + HIT_WINDOW_US for rise, _ in hits)
+
+    if fires(low) or not fires(high):
+        raise ModelError(f"the model's threshold is not between {low} and {high} e")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if fires(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def efficiency_seed(charge):
+    """Seed of an efficiency run, one more than its charge, so that a record's point at 700 e repeats the row."""
+    return 1 + int(round(charge))
+
+
+def efficiency(binary, params, folder, charge, pulses=EFFICIENCY_PULSES):
+    """(detected, stray hits, seconds run) for PULSES events of CHARGE.
+
+    The events come EFFICIENCY_SPACING_US apart from EFFICIENCY_FIRST_US, with
+    the model's noise and 200 pA of dark current nulled by an equal inull. A
+    pulse is detected when hit rises within HIT_WINDOW_US after it. Every other
+    rise is a stray hit, and a pulse that arrives while hit is already high
+    is missed.
+    """
+    times = [EFFICIENCY_FIRST_US + EFFICIENCY_SPACING_US * k for k in range(pulses)]
+    stop_us = times[-1] + EFFICIENCY_SPACING_US
+    _, hits = run(binary, params, [(t, float(charge)) for t in times], folder, seed=efficiency_seed(charge),
+                  idark=EFFICIENCY_DARK_A, noise=True, stop_us=stop_us)
+    detected, stray = count_hits(times, [rise for rise, _ in hits], HIT_WINDOW_US)
+    return detected, stray, stop_us * 1e-6
 
 
 def count_hits(event_times_us, rise_times_us, window_us):

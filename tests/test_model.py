@@ -61,6 +61,18 @@ class ShaperFit(unittest.TestCase):
         with self.assertRaises(model.ModelError):
             model.fit_shaper(runs, 4.01e-6)
 
+    def test_step_peak(self):
+        time = np.arange(0.0, 14e-6, 7e-9)
+        value = 0.5 + 0.008 * model.two_pole(time - 4.01e-6, 12.0, 1.2e-6, 1.0e-6)
+        expected = 0.008 * 12.0 * model.peak_factor(1.2e-6, 1.0e-6)
+        self.assertAlmostEqual(model.step_peak(time, value, 4.01e-6) / expected, 1.0, delta=1e-4)
+        # a falling response has no rise
+        self.assertLess(model.step_peak(time, 1.0 - value, 4.01e-6), 1e-3 * expected)
+        with self.assertRaises(model.ModelError):
+            model.step_peak(time[600:], value[600:], 4.01e-6)
+        with self.assertRaises(model.ModelError):
+            model.step_peak(time[:1500], value[:1500], 4.01e-6)
+
     def test_peak_factor(self):
         self.assertAlmostEqual(model.peak_factor(1e-6, 1e-6), math.exp(-1.0), places=9)
         time = np.arange(0.0, 10e-6, 1e-10)
@@ -69,13 +81,16 @@ class ShaperFit(unittest.TestCase):
 
 class SpiceOutput(unittest.TestCase):
 
-    def test_figure(self):
-        self.assertEqual(model.figure("a = 1\nrout_ohm = 70273.4\n", "rout_ohm"), 70273.4)
-
-    def test_missing_twice_garbled(self):
-        for text in ("other = 1\n", "x = 1\nx = 2\n", "x = nan\n", "x = 12a\n"):
+    def test_deck_params(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "values.spice"
+            path.write_text("* values\n.param vref_v=0.9 vth_v=0.5065\n.PARAM ibias_cmp_i=2u\nr1 a b 1k\n")
+            self.assertEqual(model.deck_params(path), {"vref_v": "0.9", "vth_v": "0.5065", "ibias_cmp_i": "2u"})
+            path.write_text(".param vth_v 0.5065\n")
             with self.assertRaises(model.ModelError):
-                model.figure(text, "x")
+                model.deck_params(path)
+            with self.assertRaises(model.ModelError):
+                model.deck_params(pathlib.Path(folder) / "absent.spice")
 
     def test_wave_files(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -180,6 +195,29 @@ class ChannelModel(unittest.TestCase):
             with self.assertRaises(model.ModelError):
                 model.run(self.binary, CASES / name, [(20.0, 1000.0)], pathlib.Path(self.folder.name) / name,
                           noise=False)
+
+    def test_threshold_search(self):
+        values, _ = model.read_params(self.params)
+        folder = pathlib.Path(self.folder.name)
+        peaks, _ = model.run(self.binary, self.params, [(20.0, 1000.0)], folder / "unit", noise=False)
+        expected = 1000.0 * (values["trip_rise_v"] - values["baseline_v"]) / peaks[0][2]
+        self.assertAlmostEqual(model.threshold(self.binary, self.params, folder / "search"), expected, delta=0.05)
+        for low, high in [(0.0, 0.9 * expected), (1.1 * expected, 1000.0)]:
+            with self.assertRaises(model.ModelError):
+                model.threshold(self.binary, self.params, folder / "search", low=low, high=high)
+
+    def test_efficiency_and_its_seed(self):
+        folder = pathlib.Path(self.folder.name)
+        # about 400 e threshold and 87 e rms of series noise, 200 pulses a point
+        detected, stray, seconds = model.efficiency(self.binary, self.params, folder / "e1000", 1000.0, pulses=200)
+        self.assertGreaterEqual(detected, 198)
+        self.assertAlmostEqual(seconds, 0.0201)
+        self.assertLess(stray / seconds, 2000)
+        none, _, _ = model.efficiency(self.binary, self.params, folder / "e0", 0.0, pulses=200)
+        self.assertLessEqual(none, 4)
+        again = model.efficiency(self.binary, self.params, folder / "again", 1000.0, pulses=200)
+        self.assertEqual(again, (detected, stray, seconds))
+        self.assertEqual(model.efficiency_seed(700.0), 701)
 
     def test_crowded_events_fail(self):
         with self.assertRaises(model.ModelError):
