@@ -109,16 +109,17 @@ bgo: layout
 	python3 tools/curves.py bgo $(COMMIT) doc/bgo.csv doc/bgo.png \
 	  $(foreach corner,$(LOCKED),$(corner)=build/records/bgo_$(corner))
 
-# The model's parameters come from its own bench at each corner. The efficiency
-# record runs that bench into a folder of its own, so the two targets can run at once.
+# The model's parameters come from its own bench at each corner, which also runs
+# the threshold search. The efficiency record runs that bench into a folder of its
+# own, so the two targets can run at once.
 linearity: layout
 	mkdir -p build/records
 	for corner in $(LOCKED); do \
 	  for charge in $(CHARGES); do \
-	    signoff sim $(RECORDS) gain --samples 0 --corner $$corner --at qe=$$charge --out build/records/gain_$${corner}_$$charge \
+	    signoff sim $(RECORDS) gain --samples 0 -j 2 --corner $$corner --at qe=$$charge --out build/records/gain_$${corner}_$$charge \
 	      > build/records/gain_$${corner}_$$charge.log 2>&1 || echo "gain at $$corner, $$charge e: signoff exited non-zero"; \
 	  done; \
-	  signoff sim $(RECORDS) model --samples 0 --corner $$corner --out build/records/model_$$corner \
+	  signoff sim $(RECORDS) model --samples 0 -j 2 --corner $$corner --out build/records/model_$$corner \
 	    > build/records/model_$$corner.log 2>&1 || echo "model at $$corner: signoff exited non-zero"; \
 	done
 	python3 tools/curves.py linearity $(COMMIT) doc/linearity.csv doc/linearity.png build/records/linearity \
@@ -127,12 +128,10 @@ linearity: layout
 
 efficiency: layout
 	mkdir -p build/records
-	signoff sim $(RECORDS) threshold --samples 0 --corner tt_1v80_27C --out build/records/threshold_tt_1v80_27C \
-	  > build/records/threshold_tt_1v80_27C.log 2>&1 || echo "threshold: signoff exited non-zero"
-	signoff sim $(RECORDS) model --samples 0 --corner tt_1v80_27C --out build/records/efficiency_model \
+	signoff sim $(RECORDS) model --samples 0 -j 2 --corner tt_1v80_27C --out build/records/efficiency_model \
 	  > build/records/efficiency_model.log 2>&1 || echo "model at tt_1v80_27C: signoff exited non-zero"
 	python3 tools/curves.py efficiency $(COMMIT) doc/efficiency.csv doc/efficiency.png build/records/efficiency \
-	  build/records/threshold_tt_1v80_27C build/records/efficiency_model/spec/model/tt_1v80_27C/model.params
+	  build/records/efficiency_model
 
 clean:
 	rm -rf build

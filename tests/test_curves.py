@@ -30,22 +30,28 @@ class Output(unittest.TestCase):
         self.folder = pathlib.Path(folder.name)
 
 
-class FiguresInLog(unittest.TestCase):
-    def test_echo_and_print_of_the_same_value(self):
-        log = "enc_rms_e = 35.4575\nenc_rms_e = 3.5457528088e+01\nvpk = 0.56 at= 7e-06\n"
-        self.assertEqual(curves.figures_in_log(log, ["enc_rms_e"]), {"enc_rms_e": 35.4575})
+class ReadPoint(unittest.TestCase):
+    def test_noise_point(self):
+        figures, failure = curves.read_point(CASES / "noise_3p", "noise", ["enc_rms_e", "enc_fwhm_e"])
+        self.assertIsNone(failure)
+        self.assertEqual(figures, {"enc_rms_e": 78.9809, "enc_fwhm_e": 186.0})
 
-    def test_missing_garbled_disagreeing_or_nan_fails(self):
-        for log in ["", "enc_rms_e = 3x\n", "enc_rms_e = 35.4\nenc_rms_e = 70.9\n", "enc_rms_e = nan\n",
-                    "vpk = 0.56 at= 7e-06\n"]:
-            with self.subTest(log=log):
-                with self.assertRaises(curves.RecordError):
-                    curves.figures_in_log(log, ["enc_rms_e"])
+    def test_a_figure_printed_twice_fails(self):
+        # the noise bench once echoed its figures and then printed its vectors again
+        figures, failure = curves.read_point(CASES / "noise_twice", "noise", ["enc_rms_e"])
+        self.assertIsNone(figures)
+        self.assertIn("printed 2 times", failure)
 
     def test_a_folder_without_its_run_fails(self):
         figures, failure = curves.read_point(CASES / "nonexistent", "noise", ["enc_rms_e"])
         self.assertIsNone(figures)
         self.assertIn("no run of noise", failure)
+
+    def test_command_bench_log(self):
+        figures, failure = curves.read_point(CASES / "model_tt", "model", ["threshold_e"], log="command.log")
+        self.assertEqual((figures, failure), ({"threshold_e": 337.891}, None))
+        figures, failure = curves.read_point(CASES / "model_tt", "model", ["threshold_e"])
+        self.assertIn("no run of model", failure)
 
 
 class Capacitance(unittest.TestCase):
@@ -198,8 +204,15 @@ class BgoRecord(Output):
 class FakeModel:
     """Stands in for channel_model: a compressing gain and a Gaussian S-curve."""
 
-    def __init__(self, gain_v=34.9e-6, compression=400000, middle=350, width=80, noise_hits=0, broken=()):
+    EFFICIENCY_PULSES = 2000
+    EFFICIENCY_SPACING_US = 100.0
+    EFFICIENCY_DARK_A = 200e-12
+    HIT_WINDOW_US = 3.0
+
+    def __init__(self, gain_v=34.9e-6, compression=400000, middle=350, width=80, noise_hits=0, broken=(),
+                 counts=None):
         self.gain_v, self.compression = gain_v, compression
+        self.counts = counts or {}
         self.middle, self.width, self.noise_hits = middle, width, noise_hits
         self.broken = broken
         self.built = 0
@@ -222,17 +235,17 @@ class FakeModel:
             hits += [(events[0][0] + 10.0 + 20.0 * k, events[0][0] + 11.0 + 20.0 * k) for k in range(self.noise_hits)]
         return peaks, sorted(hits)
 
-    def read_params(self, params_file):
-        if not pathlib.Path(params_file).is_file():
-            raise RuntimeError("no parameter file")
-        return {"baseline_v": 0.5, "trip_rise_v": 0.5 + self.gain_v * self.middle}, []
-
-    @staticmethod
-    def count_hits(event_times, rise_times, window_us):
-        detected = sum(1 for time in event_times if any(time <= rise <= time + window_us for rise in rise_times))
-        outside = sum(1 for rise in rise_times
-                      if not any(time <= rise <= time + window_us for time in event_times))
-        return detected, outside
+    def efficiency(self, binary, params_file, folder, charge):
+        if not all(pathlib.Path(path).is_absolute() for path in (binary, params_file, folder)):
+            raise RuntimeError("relative path given to the model")
+        if any(name in params_file for name in self.broken):
+            raise RuntimeError("model run failed")
+        generator = random.Random(1 + charge)
+        probability = statistics.NormalDist(self.middle, self.width).cdf(charge)
+        detected = sum(1 for _ in range(self.EFFICIENCY_PULSES) if generator.random() < probability)
+        detected = self.counts.get(charge, detected)
+        stray = self.noise_hits if charge == 0 else 0
+        return detected, stray, 1e-6 * self.EFFICIENCY_SPACING_US * (self.EFFICIENCY_PULSES + 1)
 
 
 class LinearityRecord(Output):
@@ -291,35 +304,47 @@ class LinearityRecord(Output):
 
 
 class EfficiencyRecord(Output):
-    def test_s_curve_threshold_and_noise_hits(self):
-        params = self.folder / "tt.params"
-        params.write_text("gain 1\n")
-        curve, threshold, rate, failures = curves.efficiency_record(
-            "abc1234", self.folder / "e.csv", self.folder / "e.png", os.path.relpath(self.folder / "build"),
-            CASES / "threshold", os.path.relpath(params), model=FakeModel(middle=420, width=60, noise_hits=2))
+    def record(self, case, model):
+        return curves.efficiency_record("abc1234", self.folder / "e.csv", self.folder / "e.png",
+                                        os.path.relpath(self.folder / "build"), os.path.relpath(CASES / case),
+                                        model=model)
+
+    def test_s_curve_thresholds_and_stray_hits(self):
+        # the bench's run at tt gave 1999 of 2000 at 700 e
+        model = FakeModel(middle=420, width=60, noise_hits=2, counts={700: 1999})
+        curve, bench, rate, failures = self.record("model_tt", model)
         self.assertEqual(failures, [])
         self.assertAlmostEqual(curve[0], 420, delta=6)
         self.assertAlmostEqual(curve[1], 60, delta=6)
-        self.assertEqual(threshold, 351.5625)
-        self.assertAlmostEqual(rate[0], 2 / 0.04)
+        self.assertEqual(bench["threshold_e"], 337.891)
+        self.assertEqual(bench["model_threshold_e"], 337.891)
+        self.assertAlmostEqual(rate[0], 2 / 0.2001)
         header, rows = read_csv(self.folder / "e.csv")
-        # the fake model's 1000 e peak is compressed by 0.25%
-        self.assertIn(f"rising trip {420 / (1 - 1000 / 400000):.1f} e", header[5])
+        self.assertIn("200 pA", header[1])
+        self.assertIn("3 us after", header[1])
+        self.assertIn("model's without noise 337.9 e", header[3])
+        self.assertIn(f"threshold +{curve[0] - 337.891:.1f} e", header[4])
         self.assertEqual(len(rows), 21)
-        self.assertEqual(rows[0]["hits_outside"], "2")
+        self.assertEqual(rows[0]["stray_hits"], "2")
         self.assertEqual(rows[-1]["efficiency_pct"], "100")
-        self.assertIn("+", header[4])
 
-    def test_garbled_threshold_and_missing_params_fail(self):
-        curve, threshold, rate, failures = curves.efficiency_record(
-            "abc1234", self.folder / "e.csv", self.folder / "e.png", self.folder / "build",
-            CASES / "threshold_garbled", str(self.folder / "missing.params"), model=FakeModel())
-        self.assertIsNone(threshold)
+    def test_the_700e_point_must_repeat_the_row(self):
+        *_, failures = self.record("model_tt", FakeModel(middle=700, width=60))
+        self.assertEqual(len(failures), 1)
+        self.assertIn("700 e gives", failures[0])
+
+    def test_garbled_bench_log_and_missing_params_fail(self):
+        curve, bench, rate, failures = self.record("model_garbled", FakeModel())
+        self.assertIsNone(bench)
         self.assertIsNone(curve)
         _, rows = read_csv(self.folder / "e.csv")
         self.assertEqual(len(rows), 21)
         self.assertTrue(all(row["status"].startswith("failed") for row in rows))
-        self.assertTrue(any(failure.startswith("threshold") for failure in failures))
+        self.assertTrue(any(failure.startswith("model bench") for failure in failures))
+
+    def test_broken_model_fails_every_point(self):
+        *_, failures = self.record("model_tt", FakeModel(broken=("model.params",)))
+        self.assertEqual(len([failure for failure in failures if " e: model" in failure]), 21)
 
 
 class CommandLine(Output):

@@ -5,10 +5,11 @@ pulse against a step, gain linearity and hit efficiency.
 noise COMMIT CSV PNG CDET_PF=FOLDER ...
 bgo COMMIT CSV PNG CORNER=FOLDER ...
 linearity COMMIT CSV PNG BUILD CORNER:CHARGE_E=FOLDER ... [--model CORNER=PARAMS ...]
-efficiency COMMIT CSV PNG BUILD THRESHOLD_FOLDER PARAMS
+efficiency COMMIT CSV PNG BUILD MODEL_FOLDER
 
-Each FOLDER is the --out folder of one `signoff sim` run of one point. A point
-whose run printed no figure is written as failed, and the command then exits 1.
+Each FOLDER is the --out folder of one `signoff sim` run of one point, and
+MODEL_FOLDER that of the model bench at tt_1v80_27C. A point whose run printed
+no figure is written as failed, and the command then exits 1.
 """
 
 import csv
@@ -18,8 +19,9 @@ import re
 import statistics
 import sys
 
+from printed import FigureError, figures as printed_figures
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 # A 16-Channel Charge Sensitive Amplifier IC for a PIN Photodiode Array Based PET
 # Detector Module, section 4, Table 1: noise against capacitance at 1 us peaking
@@ -29,10 +31,8 @@ NOISE_FIT_FROM_PF = 1.0
 LINEARITY_CHARGES = list(range(0, 20001, 500))
 LINEARITY_SPACING_US = 2000.0
 EFFICIENCY_CHARGES = list(range(0, 1001, 50))
-EFFICIENCY_PULSES = 2000
-EFFICIENCY_SPACING_US = 20.0
-HIT_WINDOW_US = 5.0
 FIRST_EVENT_US = 100.0
+MODEL_FIGURES = ["threshold_e", "model_threshold_e", "efficiency_700e_pct"]
 
 
 class RecordError(ValueError):
@@ -41,34 +41,9 @@ class RecordError(ValueError):
 
 # reading runs
 
-def figures_in_log(text, names):
-    """{name: value} for each name printed as 'name = number'. A name printed
-    more than once (the noise bench echoes and then prints its vectors) must
-    agree with itself to the printed precision."""
-    found = {name: [] for name in names}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match and match.group(1) in found:
-            try:
-                found[match.group(1)].append(float(match.group(2)))
-            except ValueError:
-                raise RecordError(f"{match.group(1)} is printed as {match.group(2)!r}, not a number")
-    values = {}
-    for name, numbers in found.items():
-        if not numbers:
-            raise RecordError(f"{name} is not printed")
-        if any(not math.isfinite(number) for number in numbers):
-            raise RecordError(f"{name} is printed as {numbers}")
-        first = numbers[0]
-        if any(abs(number - first) > 1e-4 * max(abs(first), 1e-12) for number in numbers):
-            raise RecordError(f"{name} is printed with different values {numbers}")
-        values[name] = first
-    return values
-
-
-def run_log(folder, bench):
-    """run.log of the one run of BENCH under a signoff --out folder."""
-    runs = sorted((pathlib.Path(folder) / "spec" / bench).glob("*/run.log"))
+def run_log(folder, bench, name="run.log"):
+    """The log of the one run of BENCH under a signoff --out folder (command.log for a command bench)."""
+    runs = sorted((pathlib.Path(folder) / "spec" / bench).glob(f"*/{name}"))
     if not runs:
         raise RecordError(f"no run of {bench} under {folder}")
     if len(runs) > 1:
@@ -76,12 +51,12 @@ def run_log(folder, bench):
     return runs[0]
 
 
-def read_point(folder, bench, names):
+def read_point(folder, bench, names, log="run.log"):
     """(figures, None) for a run that printed every name, else (None, reason)."""
     try:
-        path = run_log(folder, bench)
-        return figures_in_log(path.read_text(errors="replace"), names), None
-    except (RecordError, OSError) as error:
+        path = run_log(folder, bench, log)
+        return printed_figures(path.read_text(errors="replace"), names), None
+    except (RecordError, FigureError, OSError) as error:
         return None, str(error)
 
 
@@ -175,10 +150,6 @@ def linearity_events(charges):
     return [(FIRST_EVENT_US + LINEARITY_SPACING_US * index, float(charge)) for index, charge in enumerate(charges)]
 
 
-def efficiency_events(charge, pulses):
-    return [(FIRST_EVENT_US + EFFICIENCY_SPACING_US * index, float(charge)) for index in range(pulses)]
-
-
 def model_peaks(model, binary, params, folder, charges):
     """The model's noiseless shaped peak in mV for each charge, one event each."""
     events = linearity_events(charges)
@@ -193,14 +164,12 @@ def model_peaks(model, binary, params, folder, charges):
     return result
 
 
-def model_efficiency(model, binary, params, folder, charge, pulses, seed):
-    """(detected, hits outside every window) for PULSES events of CHARGE."""
-    events = efficiency_events(charge, pulses)
-    _, hits = model.run(binary, str(pathlib.Path(params).resolve()), events, str(folder), seed=seed, idark=0.0, noise=True)
-    detected, outside = model.count_hits([time for time, _ in events], [rise for rise, _ in hits], HIT_WINDOW_US)
-    if not 0 <= detected <= pulses or outside < 0:
-        raise RecordError(f"{detected} detected and {outside} outside for {pulses} pulses")
-    return detected, outside
+def model_efficiency(model, binary, params, folder, charge):
+    """(detected, stray hits, seconds run) by the model's own definition of hit efficiency."""
+    detected, stray, seconds = model.efficiency(binary, str(pathlib.Path(params).resolve()), str(folder), charge)
+    if not 0 <= detected <= model.EFFICIENCY_PULSES or stray < 0 or seconds <= 0:
+        raise RecordError(f"{detected} detected and {stray} stray for {model.EFFICIENCY_PULSES} pulses in {seconds} s")
+    return detected, stray, seconds
 
 
 def load_model():
@@ -494,97 +463,100 @@ def linearity_record(commit, csv_path, png_path, build, transistor_points, model
     return fits, failures
 
 
-def efficiency_record(commit, csv_path, png_path, build, threshold_folder, params, model=None):
-    threshold, threshold_failure = None, None
-    figures, threshold_failure = read_point(threshold_folder, "threshold", ["threshold_e"])
-    if figures:
-        threshold = figures["threshold_e"]
+def efficiency_record(commit, csv_path, png_path, build, model_folder, model=None):
+    """S-curve of the model at tt_1v80_27C from the parameters of one model bench run, with the
+    thresholds and the row efficiency_700e that the same run printed."""
+    bench, bench_failure = read_point(model_folder, "model", MODEL_FIGURES, log="command.log")
+    params = None
+    if bench:
+        params = run_log(model_folder, "model", "command.log").parent / "model.params"
 
     rows = []
     model_failure = None
     try:
+        if bench_failure:
+            raise RecordError(bench_failure)
         model = model or load_model()
-        if not pathlib.Path(params).is_file():
+        if not params.is_file():
             raise RecordError(f"{params} does not exist")
         folder = pathlib.Path(build).resolve() / "model"
         folder.mkdir(parents=True, exist_ok=True)
         binary = model.build(str(folder))
     except Exception as error:
         model_failure = f"model: {error}"
-    for index, charge in enumerate(EFFICIENCY_CHARGES):
+    for charge in EFFICIENCY_CHARGES:
         if model_failure:
-            rows.append((charge, None, None, model_failure))
+            rows.append((charge, None, None, None, model_failure))
             continue
         try:
             folder = pathlib.Path(build).resolve() / "model" / f"charge_{charge}"
             folder.mkdir(parents=True, exist_ok=True)
-            detected, outside = model_efficiency(model, binary, params, folder, charge, EFFICIENCY_PULSES, seed=1 + index)
-            rows.append((charge, detected, outside, None))
+            rows.append((charge, *model_efficiency(model, binary, params, folder, charge), None))
         except Exception as error:
-            rows.append((charge, None, None, f"model: {error}"))
+            rows.append((charge, None, None, None, f"model: {error}"))
 
-    # the model's comparator trips at a fixed level, so its trip in electrons is
-    # that level over the model's own noiseless gain
-    trip, trip_failure = None, model_failure
-    if not model_failure:
-        try:
-            values, _ = model.read_params(params)
-            folder = pathlib.Path(build).resolve() / "model" / "gain"
-            folder.mkdir(parents=True, exist_ok=True)
-            gain_mv = model_peaks(model, binary, params, folder, [1000])[0]
-            trip = 1000 * 1e3 * (values["trip_rise_v"] - values["baseline_v"]) / gain_mv
-        except Exception as error:
-            trip_failure = f"model trip: {error}"
-
+    pulses = model.EFFICIENCY_PULSES if model and not model_failure else None
     good = [row for row in rows if row[1] is not None]
     curve, curve_failure = None, None
     try:
-        curve = s_curve([row[0] for row in good], [row[1] for row in good], [EFFICIENCY_PULSES] * len(good))
+        curve = s_curve([row[0] for row in good], [row[1] for row in good], [pulses] * len(good))
     except RecordError as error:
         curve_failure = str(error)
-    seconds = EFFICIENCY_PULSES * EFFICIENCY_SPACING_US * 1e-6
     zero = next((row for row in good if row[0] == 0), None)
-    rate = hit_rate(zero[1] + zero[2], seconds) if zero else None
+    rate = hit_rate(zero[1] + zero[2], zero[3]) if zero else None
 
-    header = [f"Generated by tools/curves.py efficiency (make efficiency) on commit {commit}; do not edit.",
-              f"model at tt_1v80_27C with noise, no dark current: {EFFICIENCY_PULSES} seeded pulses a point, "
-              f"{EFFICIENCY_SPACING_US:g} us apart; a hit within {HIT_WINDOW_US:g} us of a pulse detects it"]
+    # the record's 700 e point is the row's own run, so the two must agree exactly
+    repeat_failure = None
+    at_row = next((row for row in good if row[0] == 700), None)
+    if bench and at_row and abs(100 * at_row[1] / pulses - bench["efficiency_700e_pct"]) > 0.005:
+        repeat_failure = (f"700 e gives {100 * at_row[1] / pulses:.2f}% here and "
+                          f"{bench['efficiency_700e_pct']:.2f}% in the model bench")
+
+    header = [f"Generated by tools/curves.py efficiency (make efficiency) on commit {commit}; do not edit."]
+    if pulses:
+        header.append(f"model at tt_1v80_27C with noise and {1e12 * model.EFFICIENCY_DARK_A:g} pA of nulled dark "
+                      f"current: {pulses} pulses a point, {model.EFFICIENCY_SPACING_US:g} us apart; a hit rising "
+                      f"within {model.HIT_WINDOW_US:g} us after a pulse detects it (channel_model.efficiency)")
+    else:
+        header.append(f"model failed: {model_failure}")
     header.append(f"50% point {curve[0]:.1f} e, width {curve[1]:.1f} e rms (probit fit)" if curve
                   else f"S-curve fit failed: {curve_failure}")
-    header.append(f"transistor threshold {threshold:g} e (threshold bench, nominal sample)" if threshold is not None
-                  else f"transistor threshold failed: {threshold_failure}")
-    if curve and threshold is not None:
-        header.append(f"50% point less transistor threshold {curve[0] - threshold:+.1f} e")
-    header.append(f"model's rising trip {trip:.1f} e without noise (trip_rise_v above baseline_v over the model's 1000 e peak)"
-                  if trip is not None else f"model's rising trip failed: {trip_failure}")
+    if bench:
+        header.append(f"transistor threshold {bench['threshold_e']:g} e and the model's without noise "
+                      f"{bench['model_threshold_e']:.1f} e (model bench, threshold search on the nominal sample)")
+    else:
+        header.append(f"thresholds failed: {bench_failure}")
+    if curve and bench:
+        header.append(f"50% point less transistor threshold {curve[0] - bench['threshold_e']:+.1f} e")
     if rate:
-        header.append(f"noise hits at zero charge: {zero[1] + zero[2]} in {1e3 * seconds:g} ms, "
+        header.append(f"stray hits at zero charge: {zero[1] + zero[2]} in {1e3 * zero[3]:g} ms, "
                       f"{rate[0]:.3g} per s (95% upper bound {rate[1]:.3g} per s)")
     else:
-        header.append("noise hits at zero charge: failed")
+        header.append("stray hits at zero charge: failed")
     table = []
-    for charge, detected, outside, failure in rows:
+    for charge, detected, stray, _, failure in rows:
         if detected is None:
-            table.append([charge, EFFICIENCY_PULSES, "", "", "", f"failed: {failure}"])
+            table.append([charge, pulses or "", "", "", "", f"failed: {failure}"])
         else:
-            table.append([charge, EFFICIENCY_PULSES, detected, number(100 * detected / EFFICIENCY_PULSES, 5),
-                          outside, "ok"])
-    write_csv(csv_path, header, ["charge_e", "pulses", "detected", "efficiency_pct", "hits_outside", "status"], table)
+            table.append([charge, pulses, detected, number(100 * detected / pulses, 5), stray, "ok"])
+    write_csv(csv_path, header, ["charge_e", "pulses", "detected", "efficiency_pct", "stray_hits", "status"], table)
 
     plt = pyplot()
     figure, axes = small_figure(plt, "Hit efficiency against charge, model, tt_1v80_27C")
-    axes.plot([row[0] for row in good], [100 * row[1] / EFFICIENCY_PULSES for row in good], "o", markersize=3,
-              color="C0", label=f"model, {EFFICIENCY_PULSES} pulses a point")
+    if good:
+        axes.plot([row[0] for row in good], [100 * row[1] / pulses for row in good], "o", markersize=3,
+                  color="C0", label=f"model, {pulses} pulses a point")
     if curve:
         normal = statistics.NormalDist(curve[0], curve[1])
         span = [q for q in range(0, 1001, 5)]
         axes.plot(span, [100 * normal.cdf(q) for q in span], "-", color="C0", linewidth=1,
                   label=f"fit, 50% at {curve[0]:.0f} e")
-    if threshold is not None:
-        axes.axvline(threshold, color="C1", linestyle="--", label=f"transistor threshold {threshold:.0f} e")
-    if trip is not None:
-        axes.axvline(trip, color="C2", linestyle="-.", label=f"model trip without noise {trip:.0f} e")
-    for charge, detected, _, failure in rows:
+    if bench:
+        axes.axvline(bench["threshold_e"], color="C1", linestyle="--",
+                     label=f"transistor threshold {bench['threshold_e']:.0f} e")
+        axes.axvline(bench["model_threshold_e"], color="C2", linestyle="-.",
+                     label=f"model without noise {bench['model_threshold_e']:.0f} e")
+    for charge, _, _, _, failure in rows:
         if failure:
             axes.axvline(charge, color="C3", linestyle=":", linewidth=0.8)
     if model_failure:
@@ -596,14 +568,14 @@ def efficiency_record(commit, csv_path, png_path, build, threshold_folder, param
     save(figure, png_path, f"make efficiency, commit {commit}")
     plt.close(figure)
 
-    failures = [f"{charge} e: {failure}" for charge, _, _, failure in rows if failure]
+    failures = [f"{charge} e: {failure}" for charge, _, _, _, failure in rows if failure]
     if curve_failure:
         failures.append(f"S-curve: {curve_failure}")
-    if threshold_failure:
-        failures.append(f"threshold: {threshold_failure}")
-    if trip_failure and not model_failure:
-        failures.append(trip_failure)
-    return curve, threshold, rate, failures
+    if bench_failure:
+        failures.append(f"model bench: {bench_failure}")
+    if repeat_failure:
+        failures.append(repeat_failure)
+    return curve, bench, rate, failures
 
 
 def main(arguments):
@@ -623,7 +595,7 @@ def main(arguments):
             transistor_points.append((corner, int(charge), folder))
         _, failures = linearity_record(arguments[1], arguments[2], arguments[3], arguments[4], transistor_points,
                                        dict(split_pairs(models)))
-    elif len(arguments) == 7 and arguments[0] == "efficiency":
+    elif len(arguments) == 6 and arguments[0] == "efficiency":
         *_, failures = efficiency_record(*arguments[1:])
     else:
         sys.stderr.write(__doc__)
