@@ -152,6 +152,14 @@ class HitRate(unittest.TestCase):
         self.assertEqual(rate, 3)
         self.assertAlmostEqual(upper, 7.754, places=2)
 
+    def test_many_hits(self):
+        # 613 hits: the chi-square bound chi2(0.95, 1228) / 2, by the Wilson-Hilferty form
+        dof = 2 * 614
+        bound = dof * (1 - 2 / (9 * dof) + 1.644854 * math.sqrt(2 / (9 * dof))) ** 3 / 2
+        rate, upper = curves.hit_rate(613, 0.2001)
+        self.assertAlmostEqual(rate, 613 / 0.2001)
+        self.assertAlmostEqual(upper * 0.2001, bound, delta=0.2)
+
     def test_no_time_fails(self):
         with self.assertRaises(curves.RecordError):
             curves.hit_rate(1, 0)

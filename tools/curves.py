@@ -139,7 +139,8 @@ def hit_rate(hits, seconds):
     low, high = 0.0, hits + 10 * math.sqrt(hits + 1) + 10
     for _ in range(100):
         middle = (low + high) / 2
-        chance = sum(math.exp(-middle) * middle ** k / math.factorial(k) for k in range(hits + 1))
+        # terms in logs, because middle ** k overflows beyond a few hundred hits
+        chance = math.fsum(math.exp(k * math.log(middle) - middle - math.lgamma(k + 1)) for k in range(hits + 1))
         low, high = (middle, high) if chance > 0.05 else (low, middle)
     return hits / seconds, high / seconds
 
