@@ -1,7 +1,8 @@
 // Real-number model of the PET readout channel, for chip-level simulation.
 // The preamplifier integrates each charge event onto a charge state that the
-// reset loop drains with tau_r, and its output falls by the block's measured
-// step curve at that charge. The shaper is the fitted pair of real poles,
+// reset loop drains with tau_r, and the shaper's input falls by the measured
+// large-signal curve at that charge, which holds the compression of the
+// preamplifier and of the shaper. The shaper is the fitted pair of real poles,
 // A s tau_d / ((1 + s tau_d)(1 + s tau_i)), with tau_i taken through the
 // preamplifier's output resistance, and the comparator sets hit above its
 // rising trip and clears it below its falling trip. Every number comes from
@@ -38,11 +39,11 @@ module channel_model #(
 
     // state
     real q_pre;          // charge held by the preamplifier, electrons
-    real v_pre;          // fall of pre_out below its rest, volts
+    real v_pre;          // fall at the shaper's input, volts
     real lag_i, lag_d;   // the two poles' outputs
     real decay_r, decay_i, decay_d, pole_gain, noise_drive;
 
-    // pre_out's fall for a held charge, from the block's curve
+    // fall at the shaper's input for a held charge, from the curve
     function automatic real preamp_fall(input real q);
         int k;
         real magnitude, fall;
