@@ -126,6 +126,16 @@ class SCurve(unittest.TestCase):
         self.assertAlmostEqual(middle, 350, delta=1)
         self.assertAlmostEqual(width, 80, delta=1)
 
+    def test_floor_and_ceiling_of_stray_hits_are_left_out(self):
+        # 2% found by stray hits below the curve and 0.2% lost above it
+        charges = list(range(0, 1001, 50))
+        counts = [max(40, min(1996, count)) for count in s_counts(charges, 350, 80, 2000)]
+        middle, width = curves.s_curve(charges, counts, [2000] * len(charges))
+        self.assertAlmostEqual(middle, 350, delta=2)
+        self.assertAlmostEqual(width, 80, delta=3)
+        wide = curves.s_curve(charges, counts, [2000] * len(charges), fit_from=0, fit_to=1)
+        self.assertGreater(wide[1], 100)
+
     def test_order_of_points_does_not_matter(self):
         charges = list(range(0, 1001, 50))
         counts = s_counts(charges, 420, 40, 2000)

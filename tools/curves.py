@@ -31,6 +31,8 @@ NOISE_FIT_FROM_PF = 1.0
 LINEARITY_CHARGES = list(range(0, 20001, 500))
 LINEARITY_SPACING_US = 2000.0
 EFFICIENCY_CHARGES = list(range(0, 1001, 50))
+S_CURVE_FROM = 0.025
+S_CURVE_TO = 0.975
 FIRST_EVENT_US = 100.0
 MODEL_FIGURES = ["threshold_e", "model_threshold_e", "efficiency_700e_pct"]
 
@@ -106,21 +108,26 @@ def nonlinearity(charges, peaks):
     return intercept, slope, deviations, worst
 
 
-def s_curve(charges, detected, pulses):
+def s_curve(charges, detected, pulses, fit_from=S_CURVE_FROM, fit_to=S_CURVE_TO):
     """Weighted probit fit of efficiency against charge: (50% point, width sigma).
-    Only points strictly between none and all detected carry information."""
+
+    Stray hits give a floor (a noise hit inside the window of a small pulse) and
+    a ceiling (a pulse that arrives while hit is high) that are not part of the
+    S-curve, and they would widen the fit, so it takes only the points with a
+    share detected from fit_from to fit_to.
+    """
     normal = statistics.NormalDist()
     rows = []
     for charge, hits, count in zip(charges, detected, pulses):
         if count <= 0 or hits < 0 or hits > count:
             raise RecordError(f"{hits} detected of {count} pulses at {charge} e")
-        if 0 < hits < count:
+        if 0 < hits < count and fit_from <= hits / count <= fit_to:
             share = hits / count
             z = normal.inv_cdf(share)
             weight = count * normal.pdf(z) ** 2 / (share * (1 - share))
             rows.append((charge, z, weight))
     if len(rows) < 2 or len({row[0] for row in rows}) < 2:
-        raise RecordError("the S-curve has fewer than two points between none and all detected")
+        raise RecordError(f"the S-curve has fewer than two points from {fit_from:.1%} to {fit_to:.1%} detected")
     total = sum(row[2] for row in rows)
     mean_q = sum(q * w for q, _, w in rows) / total
     mean_z = sum(z * w for _, z, w in rows) / total
@@ -520,7 +527,8 @@ def efficiency_record(commit, csv_path, png_path, build, model_folder, model=Non
                       f"within {model.HIT_WINDOW_US:g} us after a pulse detects it (channel_model.efficiency)")
     else:
         header.append(f"model failed: {model_failure}")
-    header.append(f"50% point {curve[0]:.1f} e, width {curve[1]:.1f} e rms (probit fit)" if curve
+    header.append(f"50% point {curve[0]:.1f} e, width {curve[1]:.1f} e rms (probit fit to the points from "
+                  f"{S_CURVE_FROM:.1%} to {S_CURVE_TO:.1%} detected)" if curve
                   else f"S-curve fit failed: {curve_failure}")
     if bench:
         header.append(f"transistor threshold {bench['threshold_e']:g} e and the model's without noise "
