@@ -217,12 +217,16 @@ doc/records.rst, with the runs that made them.
 
 .. figure:: linearity.png
 
-   Shaped peak against charge from 0 to 20000 e, the model with transistor
-   points beside it.
+   Shaped peak against charge from 0 to 20000 e at the three locked corners,
+   the model with transistor points beside it. The model's large-signal curve
+   holds the compression of the preamplifier and of the shaper, and it lies
+   within 1% of the transistors at 20000 e at every corner (doc/model.rst).
 
 .. figure:: efficiency.png
 
-   Hit efficiency against charge.
+   Hit efficiency of the model against charge at tt_1v80_27C, with its noise
+   and 200 pA of nulled dark current. The model's rising trip fires at the
+   charge of the transistors' own threshold search.
 
 .. figure:: noise_cdet.png
 

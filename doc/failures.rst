@@ -294,3 +294,29 @@ Core bench loaded by the first shaper
    which skips its out_sh check where a deck sets no_shaper, and its load is the
    present shaper's R_i and Cs2. The heavier load lowered the step from 8.23 to
    8.16 mV/ke at tt and from 7.16 to 7.09 at ss_1v62_0C (window 6.9 to 9.9).
+
+Model
+-----
+
+Large-signal curve from the preamplifier alone
+   The model took its curve from the core driven alone, so the shaper's own
+   compression was missing. At 20000 e the transistors' peak lay 2.1% (tt),
+   6.4% (ss_1v62_0C) and 2.8% (ff_1v98_70C) below the model's (``make
+   linearity`` on commit 36c81a9). The curve is now the shaped peak of the
+   shaper driven by the preamplifier's own step at each charge, and the model
+   is within 1% at 20000 e at the five corners (row ``model_agreement_20ke``,
+   commit ec5c73b).
+
+Trip from a slow ramp
+   The model's rising trip was the comparator's on a 0.04 mV/us ramp, which
+   lacks the 1.0 to 1.5 mV of overdrive that a 1 us pulse needs. The model fired
+   at 303 e against 338 e for the transistors at tt, and its efficiency record
+   put the 50% point at 218 e (``make efficiency`` on commit 36c81a9). The
+   model bench now runs the channel's threshold search and sets the rising
+   trip where the model fires at the same charge.
+
+Stray-hit bound overflowed
+   The efficiency record summed the Poisson terms of its 95% bound as m^k/k!,
+   which overflows beyond a few hundred hits, and the record stopped once the
+   dark current gave 920 stray hits at zero charge. The terms are now summed in
+   logs.

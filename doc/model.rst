@@ -6,8 +6,8 @@ chip-level simulation, run in Verilator. It takes charge events (electrons)
 and the dark current, and gives ``out_sh`` in volts and ``hit``. It is a
 sampled model with a 10 ns step, because the channel has no clock. Its
 numbers come from a parameter file that the command bench ``model`` writes at
-each corner from the blocks driven alone, so the model follows the circuit
-without a hand-typed figure.
+each corner from the blocks driven alone and from the channel's own threshold
+search, so the model follows the circuit without a hand-typed figure.
 
 Equations
 ---------
@@ -15,21 +15,24 @@ Equations
 ======================  ==========================================================  ==============================================
 Stage                   Model                                                        Parameter, from
 ======================  ==========================================================  ==============================================
-preamplifier            charge state q, drained by the reset loop with tau_r;        ``benches/core_alone.sp``: the core unloaded,
-                        ``pre_out`` falls by the block's step curve at q             3 pF on ``in``, 1000 to 20000 e, and the time
-                        (linear between the points 0, 1000, 2000, 5000, 10000,       to 1/e after 2000 e
-                        15000, 20000 e)
-output resistance       in series with R_i, inside tau_i                             same deck, AC current into ``pre_out`` at
-                                                                                     159 kHz
+preamplifier            charge state q, drained by the reset loop with tau_r         ``benches/core_alone.sp``: the core unloaded,
+                                                                                     3 pF on ``in``, the time to 1/e after 2000 e
+large-signal curve      the shaper's input falls by the curve at q (linear           ``benches/core_alone.sp``: the preamplifier's
+                        between the points 0, 1000, 2000, 5000, 10000, 15000,        step at each charge; ``benches/shaper_step.sp``
+                        20000 e)                                                     driven by each of those steps through R_out
+output resistance       in series with R_i, inside tau_i                             ``benches/core_alone.sp``, AC current into
+                                                                                     ``pre_out`` at 159 kHz
 shaper                  A s tau_d / ((1 + s tau_d)(1 + s tau_i)) on its baseline     ``benches/shaper_step.sp``: the shaper alone,
-                                                                                     loaded by the comparator and 2 pF, a step
-                                                                                     through R_out and through R_out + 100 kOhm
+                                                                                     loaded by the comparator and 2 pF, the 1000 e
+                                                                                     step through R_out and through R_out + 100 kOhm
 series noise            white Gaussian at the shaper input, scaled so that           ``benches/noise.sp``: ``.noise`` of the whole
                         ``out_sh`` has the ``.noise`` rms                             channel, 3 pF, no dark current
 parallel noise          shot noise of the dark current and of ``inull``, 2qI         the dark current given to the model
                         each, independent, into q
-comparator              ``hit`` rises above the rising trip and falls below the      ``benches/hysteresis.sp``: the comparator
-                        falling trip                                                 alone on a 0.04 mV/us ramp
+comparator              ``hit`` rises above the rising trip and falls below the      rising: ``benches/threshold.sp``, the channel's
+                        falling trip                                                 search on the nominal sample; falling:
+                                                                                     ``benches/hysteresis.sp``, the comparator alone
+                                                                                     on a 0.04 mV/us ramp
 ======================  ==========================================================  ==============================================
 
 Each pole is updated with its exact response to an input held over the step,
@@ -52,50 +55,192 @@ as rms residual over 9 us, so A is then set to give the measured peak of the
 first record exactly. The bench stops if the residual exceeds 3%, or if tau_i
 does not grow with the source resistance.
 
+Large-signal curve
+------------------
+
+Both blocks compress at large charges. From 1000 to 20000 e the preamplifier's
+unloaded step per 1000 e falls by 0.2 to 2.3%, and the shaper, whose Gf is
+linear over only about 0.15 V, loses 1.2 to 6.1% more (table below). The
+bench therefore drives the shaper alone with the preamplifier's own step at
+each charge of the curve, through R_out, and reads each shaped peak. The model's shaper is linear, so the curve that it
+stores is that peak referred back to the shaper's input through the
+small-signal gain, v(q) = v(1000) peak(q) / peak(1000), where v(1000) is the
+preamplifier's step at 1000 e. The model's peak at each point of the curve is
+then the peak of the two blocks in series, with both compressions in it. The
+bench prints the shaper's own share at 20000 e, its peak per volt of step
+against that at 1000 e, as ``shaper_compression_20ke_pct``.
+
+The shape of a large pulse stays that of the two linear poles. The
+transistors' peaking time grows from 0.99 us at 1000 e to 1.07 us at 20000 e
+(tt, the gain bench), and the model's does not.
+
+Threshold
+---------
+
+The comparator needs some overdrive to flip on a shaped pulse of about 1 us,
+which a slow ramp does not show. The bench therefore runs the channel's own
+threshold search, ``benches/threshold.sp`` on the nominal sample with the
+channel's bench values, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``.
+The model's rising trip is then set to its baseline plus the model's
+noiseless peak at the charge that the search found, so the model fires at that
+charge. A bisection of 20 steps on the noiseless model, from 0 to 1000 e,
+checks it and prints ``model_threshold_e`` beside the transistors'
+``threshold_e`` and their difference ``threshold_error_pct``. The rising trip
+lies 1.0 to 1.5 mV above the ramp's (``overdrive_mv``, table below). The
+falling trip stays the ramp's, so the model's hysteresis is the comparator's
+own plus that overdrive. The hysteresis deck carries its own ``vth_v`` and ``ibias_cmp_i``,
+and the bench sets both to the values of ``benches/values.spice``.
+
+The threshold search adds about 60 s of one core a corner and the 20000 e
+transient about 25 s, so the bench takes 4.5 min at tt against 2.8 min
+without them (wall times of ``signoff sim`` on this machine).
+
 Agreement with the transistors
 ------------------------------
 
-The bench compares the model's shaped peak for 1000 e with the channel's own
-1000 e transient in the same run (the transient of ``benches/noise.sp``), on
-the extracted core. Because every gain parameter comes from a block driven
-alone, loading between the blocks that the model leaves out shows up as
-disagreement. The planted fault ``pre_out_load`` (10 pF typed for the 10 fF
+The bench compares the model's shaped peak for 1000 e and for 20000 e with the
+channel's own transients in the same run (the transient of ``benches/noise.sp``
+and ``benches/gain.sp`` at 20000 e), on the extracted core. Because every gain
+parameter comes from a block driven alone, loading between the blocks that the
+model leaves out shows up as disagreement. The rows are ``model_agreement`` at
+1000 e (locked) and ``model_agreement_20ke`` at 20000 e, each at most 5% at
+every corner. The planted fault ``pre_out_load`` (10 pF typed for the 10 fF
 wire load on ``pre_out``) moves the channel's gain at tt to 27.2 mV/ke and the
 error to 28.9%, which the row ``model_agreement`` catches.
 
-From ``signoff sim signoff/channel.toml model --corner C``, one run a corner,
-on commit 806c379 (at tt on its working tree before the commit, which lacked
-only the printed rate of noise hits):
+From ``signoff sim signoff/records/channel.toml model --corner C`` in
+``make linearity`` for the three locked corners and ``signoff sim
+signoff/channel.toml model --corner C`` for the other two, one run a corner, on
+commit ec5c73b:
 
-====================  =========  =============  =========  =========  ============  ============  =========
-Corner                R_out      tau_i / tau_d  tau_r      A          transistors   model         error
-                      (kOhm)     (us)           (us)                  (mV/ke)       (mV/ke)       (%)
-====================  =========  =============  =========  =========  ============  ============  =========
-tt_1v80_27C           70.3       0.800 / 0.850  239.6      11.12      34.867        35.062        0.56
-ss_1v62_0C            58.4       0.948 / 1.010  260.8      11.32      31.017        31.127        0.35
-ff_1v98_70C           87.2       0.670 / 0.707  180.0      10.71      38.435        38.828        1.02
-ff_1v98_0C_rclow      74.2       0.621 / 0.655  199.2      10.92      39.417        39.765        0.88
-ss_1v62_70C_rchigh    68.6       1.019 / 1.083  238.7      11.23      30.639        30.763        0.41
-====================  =========  =============  =========  =========  ============  ============  =========
+.. list-table::
+   :header-rows: 1
 
-The model reads 0.4 to 1% high at every corner. The unloaded step is taken
-0.5 us after the charge and corrected for the reset decay; the small remainder
-is the 10 fF of wire on ``pre_out`` and the shaper's input seen from the core,
-which the unloaded step leaves out.
+   * - Corner
+     - R_out (kOhm)
+     - tau_i / tau_d (us)
+     - tau_r (us)
+     - A
+     - 1000 e, transistors / model (mV)
+     - Error (%)
+     - 20000 e, transistors / model (mV)
+     - Error (%)
+   * - tt_1v80_27C
+     - 70.3
+     - 0.800 / 0.850
+     - 239.6
+     - 11.12
+     - 34.867 / 35.062
+     - 0.56
+     - 684.5 / 686.8
+     - 0.34
+   * - ss_1v62_0C
+     - 58.4
+     - 0.948 / 1.010
+     - 260.8
+     - 11.32
+     - 31.017 / 31.127
+     - 0.35
+     - 581.5 / 582.6
+     - 0.18
+   * - ff_1v98_70C
+     - 87.2
+     - 0.670 / 0.707
+     - 180.0
+     - 10.71
+     - 38.435 / 38.828
+     - 1.02
+     - 748.5 / 750.0
+     - 0.20
+   * - ff_1v98_0C_rclow
+     - 74.2
+     - 0.621 / 0.655
+     - 199.2
+     - 10.92
+     - 39.417 / 39.765
+     - 0.88
+     - 771.3 / 776.2
+     - 0.64
+   * - ss_1v62_70C_rchigh
+     - 68.6
+     - 1.019 / 1.083
+     - 238.7
+     - 11.23
+     - 30.639 / 30.763
+     - 0.41
+     - 600.0 / 594.4
+     - 0.93
+
+The same runs give each corner's threshold and the compression of each block
+at 20000 e, its peak per 1000 e against that at 1000 e:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold, transistors / model (e)
+     - Overdrive (mV)
+     - Preamplifier compression at 20000 e (%)
+     - Shaper compression at 20000 e (%)
+   * - tt_1v80_27C
+     - 337.9 / 337.9
+     - 1.21
+     - 0.51
+     - 1.56
+   * - ss_1v62_0C
+     - 369.1 / 369.1
+     - 0.98
+     - 0.35
+     - 6.12
+   * - ff_1v98_70C
+     - 326.2 / 326.2
+     - 1.52
+     - 1.33
+     - 2.13
+   * - ff_1v98_0C_rclow
+     - 294.9 / 294.9
+     - 1.46
+     - 0.23
+     - 2.18
+   * - ss_1v62_70C_rchigh
+     - 412.1 / 412.1
+     - 1.05
+     - 2.25
+     - 1.18
+
+The model reads 0.4 to 1% high at 1000 e at every corner. The unloaded step is
+taken 0.5 us after the charge and corrected for the reset decay; the small
+remainder is the 10 fF of wire on ``pre_out`` and the shaper's input seen from
+the core, which the unloaded step leaves out. At 20000 e the model is within 1%
+of the transistors, 0.2 to 0.6% high and 0.9% low at ss_1v62_70C_rchigh, where
+the preamplifier compresses the most.
+
+Hit efficiency
+--------------
+
+One definition of hit efficiency, ``efficiency`` in
+``model/channel_model.py``, serves the row ``efficiency_700e`` and the record
+in doc/records.rst. The model gets 2000 pulses of one charge, 100 us apart from
+100 us, with its noise on and 200 pA of dark current nulled by an equal
+``inull``. A pulse is detected when ``hit`` rises within 3 us after it. At
+700 e and tt the noiseless pulse lies above the rising trip from 0.17 to
+2.21 us after the charge (a trace of the model with the tt parameters of the
+runs above), so a later rise is not the pulse's own. Every other
+rise is a stray hit, and a pulse that arrives while ``hit`` is still high is
+missed. The seed is one more than the charge in electrons, so the record's
+point at 700 e is the row's own run.
 
 Figures of the model at tt
 --------------------------
 
-At tt_1v80_27C the bench also runs:
-
-- 20 ms of noise with no events: 188 e fwhm, which is the ``.noise`` figure
-  that scaled it, and with 200 pA of dark current nulled by an equal ``inull``
-  236 e fwhm (the stretch row ``noise_dark``, at most 350);
-- 2000 pulses of 700 e, 100 us apart, with the same 200 pA: 99.5% give a hit
-  that rises within 3 us (the stretch row ``efficiency_700e``, at least 99%).
-  The misses are noise: the rising trip is 10.6 mV above the baseline, about
-  3 rms of the noise with the dark current, so noise hits come at about 8 kHz
-  and some pulses land while ``hit`` is still high.
+At tt_1v80_27C the bench also runs 20 ms of noise with no events. It gives
+188 e fwhm, which is the ``.noise`` figure that scaled it, and with 200 pA of
+dark current nulled by an equal ``inull`` 236 e fwhm (the stretch row
+``noise_dark``, at most 350). Hit efficiency at 700 e is 99.95%, 1999 of 2000
+pulses (the stretch row ``efficiency_700e``, at least 99%), with 613 stray
+hits in 0.2 s, 3.1 kHz. The rising trip is 11.8 mV above the baseline, about
+3.4 rms of the noise with the dark current. (Same run as the table, commit
+ec5c73b.)
 
 The pulses are 100 us apart, 1.1 pA of mean signal current. The reset loop
 holds ``pre_out`` within 50 mV of ``vref`` only up to about 6 pA of net input
@@ -108,16 +253,13 @@ Limits of the model
 The records made with the model (doc/records.rst) show where it departs from
 the transistors, and these stay as they are:
 
-- Compression after the preamplifier is missing. The model takes its
-  large-signal curve from the core alone, while the shaper's Gf compresses as
-  well, so at 20000 e the transistors' peak is 2.1% (tt), 6.4% (ss_1v62_0C) and
-  2.8% (ff_1v98_70C) below the model's (``make linearity`` on commit 36c81a9).
-- The comparator has no delay and no overdrive. Its trips are the slow-ramp
-  levels, while the circuit needs some overdrive to flip on a 1 us pulse, so
-  the model's hit threshold is lower than the transistors'. Without noise it
-  fires at 303 e, and with noise its 50% point is 218 e, against 338 e for
-  the nominal transistor sample at tt (``make efficiency`` on commit 36c81a9).
-  The efficiency figure at 700 e is therefore slightly favourable.
+- The large-signal curve is static. It gives the right peak for one pulse at a
+  time, while the shape of a large pulse and the compression of a pulse on the
+  tail of another are those of the linear poles.
+- The comparator has no delay. Its rising trip is a fixed level that holds the
+  overdrive on a shaped step, so a pulse of another shape (the BGO pulse of
+  doc/records.rst) fires at the same level of ``out_sh``, and ``hit`` rises as
+  soon as ``out_sh`` crosses it.
 - The reset decay is linear, so the saturation of the reset pair at a few
   picoamperes of mean current is not modelled.
 
@@ -125,6 +267,9 @@ Running the model
 -----------------
 
 ``model/channel_model.py`` builds the model (``build``), runs it on a list of
-events (``run``, which returns each event's peak and the ``hit`` edges), and
-counts hits (``count_hits``). ``model/characterise.py`` is the command of the
-bench. Records that use the model are in doc/records.rst.
+events (``run``, which returns each event's peak and the ``hit`` edges), counts
+hits (``count_hits``), finds its threshold (``threshold``) and measures hit
+efficiency (``efficiency``). ``model/characterise.py`` is the command of the
+bench. Figures are read from the logs by ``tools/printed.py``, which every
+script of the project shares. Records that use the model are in
+doc/records.rst.

@@ -139,8 +139,8 @@ row runs it at 1000 e.
 
 The model's integral non-linearity is the largest deviation of a model point
 from the least-squares line through all 41 model points of its corner, in
-percent of the model's peak at 20000 e. It is 0.17% at tt_1v80_27C, 0.12% at
-ss_1v62_0C and 0.45% at ff_1v98_70C, each at 20000 e.
+percent of the model's peak at 20000 e. It is 0.53% at tt_1v80_27C, 1.80% at
+ss_1v62_0C and 0.92% at ff_1v98_70C, each at 20000 e.
 
 .. list-table::
    :header-rows: 1
@@ -151,42 +151,46 @@ ss_1v62_0C and 0.45% at ff_1v98_70C, each at 20000 e.
      - Transistors per 1000 e at 1000 / 7000 / 20000 e (mV)
      - Transistors at 20000 e from the model's line (%)
    * - tt_1v80_27C
-     - 0.17
-     - 35.06 / 35.04 / 34.88
+     - 0.53
+     - 35.06 / 34.93 / 34.34
      - 34.87 / 34.77 / 34.23
-     - -2.1
+     - -0.86
    * - ss_1v62_0C
-     - 0.12
-     - 31.13 / 31.11 / 31.02
+     - 1.80
+     - 31.13 / 30.79 / 29.13
      - 31.02 / 30.77 / 29.08
-     - -6.4
+     - -1.98
    * - ff_1v98_70C
-     - 0.45
-     - 38.83 / 38.76 / 38.32
+     - 0.92
+     - 38.83 / 38.58 / 37.50
      - 38.44 / 38.27 / 37.43
-     - -2.8
+     - -1.12
 
-From ``make linearity`` on commit 36c81a9 (doc/linearity.csv). At 1000 e the
-model lies 0.35% to 1.0% above the transistors, as in the model's agreement
-row. The transistors compress more than the model. From 1000 to 20000 e their
-peak per 1000 e falls by 1.8% at tt, 2.6% at ff_1v98_70C and 6.3% at
-ss_1v62_0C, the corner of the lowest supply, while the model's falls by 0.5%,
-1.3% and 0.3%. The model takes its large-signal curve from the preamplifier
-driven alone, so the compression that arises after the preamplifier is not in
-it. Above about 7000 e the model therefore overstates the peak, by up to 6.4%
-at ss_1v62_0C.
+From ``make linearity`` on commit ec5c73b (doc/linearity.csv). The model takes
+its large-signal curve from the shaper driven by the preamplifier's own step at
+each charge (doc/model.rst), so the compression of both blocks is in it. At
+1000 e the model lies 0.35% to 1.0% above the transistors, as in the row
+``model_agreement``, and at 20000 e 0.2% to 0.34% above, as in
+``model_agreement_20ke``. From 1000 to 20000 e the peak per 1000 e falls by
+1.8% at tt, 6.3% at ss_1v62_0C and 2.6% at ff_1v98_70C for the transistors, and
+by 2.1%, 6.4% and 3.4% for the model. Most of the loss is the shaper's, which
+is worst at ss_1v62_0C, the corner of the lowest supply. At ff_1v98_70C the
+model's fall is 0.8 points larger only because it reads 1.0% high at 1000 e.
 
 .. image:: linearity.png
 
 Hit efficiency
 --------------
 
-``make efficiency`` measures the model's S-curve at tt_1v80_27C with its
-noise on and no dark current: 21 charges from 0 to 1000 e in steps of 50 e,
-2000 pulses 20 us apart at each, with the seeds 1 to 21. A pulse counts as
-detected when ``hit`` rises within 5 us of it, and every other rise is a noise
-hit. The 50% point and the width come from a weighted probit fit to the points
-between none and all detected. The rate of noise hits is taken at zero charge.
+``make efficiency`` runs the model bench at tt_1v80_27C and measures the
+model's S-curve with its parameters: 21 charges from 0 to 1000 e in steps of
+50 e, each by the model's one definition of hit efficiency (doc/model.rst).
+That is 2000 pulses 100 us apart with the model's noise and 200 pA of nulled
+dark current, a pulse detected when ``hit`` rises within 3 us after it, and a
+seed one more than the charge. The 50% point and the width come from a weighted
+probit fit to the points with 2.5% to 97.5% detected, because stray hits set a
+floor and a ceiling that are not the S-curve. The rate of stray hits is taken
+at zero charge, and both thresholds come from the same model bench run.
 
 .. list-table::
    :header-rows: 1
@@ -194,31 +198,31 @@ between none and all detected. The rate of noise hits is taken at zero charge.
    * - Figure
      - Value
    * - 50% point, model with noise
-     - 217.9 e
+     - 227.7 e
    * - Width of the S-curve (rms)
-     - 74.9 e
-   * - Rising trip of the model without noise
-     - 303.3 e
-   * - Threshold of the transistors (threshold bench, nominal sample)
+     - 97.9 e
+   * - Threshold of the model without noise
+     - 337.9 e
+   * - Threshold of the transistors (threshold search, nominal sample)
      - 337.9 e
    * - Efficiency at 400 e and at 700 e
-     - 99.65% and 100% (2000 of 2000)
-   * - Noise hits at zero charge
-     - 69 in 40 ms, 1.7 kHz (95% upper bound 2.1 kHz)
+     - 96.35% and 99.95% (1999 of 2000)
+   * - Stray hits at zero charge
+     - 920 in 200 ms, 4.6 kHz (95% upper bound 4.85 kHz)
 
-From ``make efficiency`` on commit 36c81a9 (doc/efficiency.csv). The width
-agrees with the channel's noise of 80 e rms. The 50% point lies 120 e below
-the transistor threshold, for two reasons. The model's comparator trips at the
-level that the comparator block shows under a slow ramp, 303 e, while the
-transistor channel trips at 338 e on a 1 us pulse. We take the 35 e between
-them as the overdrive that the comparator needs to flip within the pulse. (The
-threshold bench's binary search resolves about 4 e, and ``vth`` is set for
-350 e.) The rest, about one sigma, is the noise. A pulse is
-detected if ``hit`` rises anywhere near its peak, where the noise has several
-independent chances to lift it over the trip, so half the pulses are caught
-well below the trip. The trip sits 3.8 sigma above the baseline, which gives
-the 1.7 kHz of noise hits with no charge. The model therefore reads more
-efficient near the threshold and noisier than a comparator with the
-transistors' overdrive would be.
+From ``make efficiency`` on commit a6aeb37 (doc/efficiency.csv). The model's
+rising trip is set where the noiseless model fires at the charge of the
+channel's own threshold search, so the two thresholds agree. (The search
+resolves about 4 e, and ``vth`` is set for 350 e.) The width agrees with the
+model's noise with 200 pA of dark current, 100 e rms. The 50% point lies 110 e,
+about one rms of the noise, below the threshold. A pulse is detected if ``hit``
+rises anywhere near its peak, where the noise has several independent chances
+to lift it over the trip, so half the pulses are caught well below it. The
+trip sits 3.4 rms of the noise above the baseline, which gives the 4.6 kHz of
+stray hits with no charge. These set the floor of 1.8% at zero charge (a stray
+hit within 3 us of a pulse) and keep the efficiency between 99.75% and 100%
+from 550 e up (a pulse that arrives while ``hit`` is still high from a stray
+hit is missed). The record's 700 e point is the run of the row
+``efficiency_700e``, and ``tools/curves.py`` fails the record if the two differ.
 
 .. image:: efficiency.png
