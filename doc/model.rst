@@ -270,6 +270,6 @@ Running the model
 events (``run``, which returns each event's peak and the ``hit`` edges), counts
 hits (``count_hits``), finds its threshold (``threshold``) and measures hit
 efficiency (``efficiency``). ``model/characterise.py`` is the command of the
-bench. Figures are read from the logs by ``tools/printed.py``, which every
-script of the project shares. Records that use the model are in
+bench. Every script that reads a figure from a log does it through
+``tools/printed.py``. Records that use the model are in
 doc/records.rst.
