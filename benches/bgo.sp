@@ -2,6 +2,7 @@
 .param cdet=3p ileak=0 qe=2000 tau_bgo=300n rise_bgo=1n step_on=1 bgo_on=0
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/latch.spice
 .include $ROOT/benches/start.spice
 .option gmin=1e-15 num_threads=1
 

@@ -2,6 +2,7 @@
 .param cdet=3p ileak=0
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/latch.spice
 .option gmin=1e-15 num_threads=1
 
 xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit

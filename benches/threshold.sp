@@ -2,6 +2,7 @@
 .param cdet=3p ileak=0
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/latch.spice
 .include $ROOT/benches/start.spice
 .option gmin=1e-15 num_threads=1
 
