@@ -1,5 +1,5 @@
 * hysteresis: rising and falling trip points of the comparator on a slow triangle
-.param vth_v=0.5065 ibias_cmp_i=2u
+.param vth_v=0.5078 ibias_cmp_i=2u
 
 vsupply   vdd  0 {vdd}
 ibias_cmp vdd  ibias_cmp {ibias_cmp_i}
@@ -7,7 +7,7 @@ vth_src   vth_s 0 {vth_v}
 rvth      vth_s vth 10k
 
 * 0.04 mV/us. The latch regenerates slowly near its trip points, so a faster ramp
-* reads the delay as hysteresis (9 mV at 1.5 mV/us against 6 mV static).
+* reads the delay as hysteresis.
 vinp_src inp_s 0 PWL(0 0.495 5u 0.495 630u 0.520 1255u 0.495)
 rinp     inp_s inp 1k
 xsample  inp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
