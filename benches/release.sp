@@ -33,7 +33,7 @@ echo "noise_rms_mv = $&noise_rms_mv"
 alterparam noise_v = $&noise_rms
 reset
 
-tran 20n 42u
+tran 50n 42u
 source benches/started.ctl
 let half = v(vdd)[0] / 2
 let high = v(hit) gt half
