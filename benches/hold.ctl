@@ -16,7 +16,14 @@ let pre_op = v(xchan.pre_out)
 let load_op = v(xchan.xloops.xcore.xpre_load_gate)
 let shift_op = v(xchan.xloops.xcore.xpre_shift_gate)
 set pre_rest = "$&pre_op"
-alterparam in_start = $&in_op
+* A value passed by $& keeps six significant digits, which leaves in up to 5 uV
+* off its solution once in is above 1 V (mismatch samples at ff, 70 C), and pre_out
+* then steps by about a millivolt as the transient starts. in goes in two parts,
+* the six digits and what they leave out.
+set in_coarse = "$&in_op"
+let in_rest = in_op - $in_coarse
+alterparam in_start = $in_coarse
+alterparam in_fine = $&in_rest
 alterparam pre_start = $&pre_op
 alterparam load_start = $&load_op
 alterparam shift_start = $&shift_op
