@@ -163,6 +163,27 @@ Larger loads slowed the latch
    dead time after 700 e to 4.35 us. The tail was raised four times (to about
    12 uA) to keep the latch as fast as before, for 16 uW.
 
+Falling trip near the baseline
+   With ``vth`` set for 350 e, the falling trip sat 4.4 mV above the resting
+   ``out_sh`` at tt, about 2.7 sigma of the comparator's falling-trip offset
+   (1.33 mV, mostly the 40 um^2 pair) and the holder's offset (1.03 mV)
+   combined, so a few percent of channels would have kept ``hit`` high after a
+   pulse. Fixed with a 112 um^2 pair (0.83 mV), the tail doubled to about
+   24 uA with loads at W/L of 2, which halves the overdrive that the latch needs
+   (about 0.7 mV at 350 e), and the cross-coupled ratio lowered from 1.085 to
+   1.072 (hysteresis 6.18 to 5.26 mV at tt). ``vth`` rose from 0.5065 to
+   0.5078 V for 350 e, and the falling trip now clears the baseline by about
+   4.7 sigma (doc/corners.rst).
+
+hit high without bias
+   With ``ibias_cmp`` at zero, XMP2 and the latch carry only leakage, and XM7
+   pulled stage2 down, so ``hit`` rose at the operating point and after about
+   0.6 s of a transient. A 16-channel chip with one open bias line would then
+   flood the readout. Fixed with four long PMOS in series from vdd to stage2,
+   gates on vss, which source 0.1 to 0.3 uA. The static trips moved by less
+   than 0.01 mV and ``hit`` rose 20 ns later after a pulse, and the
+   ``unbiased`` row holds ``hit`` low.
+
 Channel benches
 ---------------
 
@@ -241,6 +262,19 @@ Transient start off its operating point
    (trtol raised as much, so the time steps stay where they were) and holds in,
    pre_out and the two bias gates; the worst start of 30 samples fell from
    3.6 mV to 0.24 mV in a start-only deck.
+
+Start off by the digits of a passed value
+   In the release bench at ff_1v98_70C, 3 of 30 mismatch samples stopped at
+   the start check, with ``pre_out`` 1.01 to 1.15 mV off its operating point
+   by 5.95 us (samples 16, 22 and 29, and 13 more between 0.5 and 1 mV), while at tt
+   none passed 0.25 mV. ``pre_out`` did not drift: it stepped within the first
+   0.1 us and then stayed. benches/hold.ctl passed ``in`` to the transient's
+   start as ``$&in_op``, which keeps six significant digits, and in those
+   samples ``in`` rests above 1 V (1.109443 V in sample 22), so the start
+   held it up to 5 uV off, which Cdet over Cf turns into a millivolt at
+   ``pre_out``. ``in`` is now passed as its six digits and their remainder;
+   sample 22 then starts 15 uV from its operating point instead of 1.15 mV.
+   The 1 mV limit of benches/started.ctl is kept.
 
 Drawn core
 ----------
