@@ -28,12 +28,14 @@ if $?core_devices_found eq 0
 end
 set nfets = ( $core_nfets
 + xchan.xloops.xnull.xmc1 xchan.xloops.xnull.xmd1 xchan.xloops.xnull.xmc2 xchan.xloops.xnull.xmd2
++ xchan.xloops.xnull.xmd3 xchan.xloops.xnull.xmb1
 + xchan.xloops.xsh.xmb0 xchan.xloops.xsh.xmb1 xchan.xloops.xsh.xmb2 xchan.xloops.xsh.xmb3
 + xchan.xloops.xsh.xmn3 xchan.xloops.xsh.xm1 xchan.xloops.xsh.xm2 xchan.xloops.xsh.xg3
 + xchan.xloops.xsh.xg4 xchan.xloops.xsh.xg5 xchan.xloops.xsh.xg6 xchan.xloops.xsh.xh3
 + xchan.xloops.xsh.xh4 xchan.xloops.xsh.xtr
 + xchan.xloops.xcmp.xmb0 xchan.xloops.xcmp.xmb1 xchan.xloops.xcmp.xm3 xchan.xloops.xcmp.xm4 )
 set pfets = ( $core_pfets
++ xchan.xloops.xnull.xmp1 xchan.xloops.xnull.xmp2 xchan.xloops.xnull.xmp3 xchan.xloops.xnull.xmp4 xchan.xloops.xnull.xmp5
 + xchan.xloops.xsh.xmp1 xchan.xloops.xsh.xmp1c xchan.xloops.xsh.xmp2 xchan.xloops.xsh.xmp3
 + xchan.xloops.xsh.xmp4 xchan.xloops.xsh.xm3 xchan.xloops.xsh.xm4 xchan.xloops.xsh.xgt1
 + xchan.xloops.xsh.xgt2 xchan.xloops.xsh.xg1 xchan.xloops.xsh.xg2 xchan.xloops.xsh.xg7
