@@ -9,13 +9,16 @@
 * node gets 1e15 ohm to ground.
 .option vntol=1e-9 cshunt=1e-18 rshunt=1e15
 
-vsupply vdd 0 {vdd}
+vsupply    vdd_s    0 {vdd}
+rsupply    vdd_s    vdd 1
+vsupply_in vdd_in_s 0 {vdd}
+rsupply_in vdd_in_s vdd_in 1
 
 * pre_amp, rst_sense and aux are joined here as the channel joins them
-xcore vdd 0 in pre_out pre_out pre_out test vref ibias_pre irst cas cas core
+xcore vdd vdd_in 0 in pre_out pre_out pre_out test vref ibias_pre irst cas cas core
 
 * detector, references and bias currents
-cdet      in 0 {cdet}
+cdet      in vdd_in {cdet}
 vref_src  vref_s 0 {vref_v}
 rref      vref_s vref 10k
 vtest     test 0 0

@@ -9,7 +9,7 @@
 * a parameter, so the control block sets it
 .csparam gmin_value={gmin_shunt}
 
-xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
+xchan vdd vdd_in 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
 
 vth_src vth_s 0 {vth_v}
 vtest   test  0 0

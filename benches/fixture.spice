@@ -5,8 +5,12 @@
 * trim: what inull carries beyond the dark current, the residual of a channel trim
 .param trim=0
 
-* The supply is a PWL that stays at vdd, so that a deck can step it with alter.
-vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+* Both supplies are PWLs that stay at vdd, so that a deck can step either with
+* alter. Each comes through 1 ohm of wiring.
+vsupply    vdd_s    0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+rsupply    vdd_s    vdd 1
+vsupply_in vdd_in_s 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+rsupply_in vdd_in_s vdd_in 1
 
 * A loose vntol leaves the slow nodes of the preamplifier (its 120 us load-gate
 * filter, the 200 us reset loop) a fraction of a millivolt off their DC values,
@@ -19,9 +23,9 @@ vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 * gets 1e15 ohm to ground (below a femtoampere at any node of the channel).
 .option rshunt=1e15
 
-* detector
-cdet  in 0 {cdet}
-ileak vdd in {ileak}
+* detector, returned to the input device's supply
+cdet  in vdd_in {cdet}
+ileak vdd_in in {ileak}
 inull vdd inull {ileak+trim}
 
 * references through their source impedance

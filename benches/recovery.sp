@@ -5,7 +5,7 @@
 .include $ROOT/benches/start.spice
 .option gmin=1e-15 num_threads=1
 
-xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
+xchan vdd vdd_in 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
 
 * The comparator sees about 3 mV rms of shaped noise on silicon (80 e rms), which
 * transient devices do not make. We add it on the threshold side, so that out_sh

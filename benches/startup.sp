@@ -13,10 +13,13 @@
 * by more than its 5 mV window, so this run integrates with gear.
 .option method=gear
 
-xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
+xchan vdd vdd_in 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
 
 * supply, references and bias pins, 10 us ramps
-vsupply vdd 0 PWL(0 0 10u {vdd})
+vsupply    vdd_s    0 PWL(0 0 10u {vdd})
+rsupply    vdd_s    vdd 1
+vsupply_in vdd_in_s 0 PWL(0 0 10u {vdd})
+rsupply_in vdd_in_s vdd_in 1
 vref_src    vref_s    0 PWL(0 0 10u {vref_v})
 rref        vref_s    vref 10k
 vref_sh_src vref_sh_s 0 PWL(0 0 10u {vref_sh_v})
@@ -28,9 +31,9 @@ irst      vdd irst      PWL(0 0 10u {irst_i})
 ibias_sh  vdd ibias_sh  PWL(0 0 10u {ibias_sh_i})
 ibias_cmp vdd ibias_cmp PWL(0 0 10u {ibias_cmp_i})
 
-* detector; trim is the residual of the inull trim, on the sink side when positive
-cdet  in 0 {cdet}
-ileak vdd in    PWL(0 0 10u {ileak})
+* detector, returned to vdd_in; trim is the residual of the inull trim, on the sink side when positive
+cdet  in vdd_in {cdet}
+ileak vdd_in in PWL(0 0 10u {ileak})
 inull vdd inull PWL(0 0 10u {ileak+trim})
 vtest test 0 0
 

@@ -2,10 +2,10 @@
 
 * The amplifier outputs and the two slow loops' sense inputs are ports here, so
 * that the stability bench can open each loop; channel below closes them.
-.subckt channel_open vdd vss in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp
+.subckt channel_open vdd vdd_in vss in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp
 + out_sh hit pre_amp pre_out aux cas sh_amp rst_sense hold_sense
 
-xcore vdd vss in pre_amp pre_out rst_sense test vref ibias_pre irst aux cas core
+xcore vdd vdd_in vss in pre_amp pre_out rst_sense test vref ibias_pre irst aux cas core
 xnull vdd vss in inull null_sink
 xsh   vdd vss pre_out sh_amp out_sh hold_sense vref_sh ibias_sh shaper
 xcmp  vdd vss out_sh vth hit ibias_cmp comparator
@@ -17,7 +17,7 @@ cw_out_sh  out_sh  vss 20f
 
 .ends channel_open
 
-.subckt channel vdd vss in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit
-xloops vdd vss in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit
+.subckt channel vdd vdd_in vss in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit
+xloops vdd vdd_in vss in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit
 + pre_out pre_out cas cas out_sh pre_out out_sh channel_open
 .ends channel

@@ -2,9 +2,9 @@
 .include preamp.spice
 .include reset_loop.spice
 
-.subckt core vdd vss in pre_amp pre_out rst_sense test vref ibias_pre irst aux cas
+.subckt core vdd vdd_in vss in pre_amp pre_out rst_sense test vref ibias_pre irst aux cas
 
-xpre vdd vss in pre_amp ibias_pre aux cas preamp
+xpre vdd_in vss in pre_amp ibias_pre aux cas preamp
 xrst vdd vss in rst_sense vref irst reset_loop
 
 * Cf, five 100 fF units in series. The same unit builds Cs2 and Cf2 in the

@@ -534,9 +534,9 @@ def main(path):
     # row 2: input device between the two halves of its cascode, then the
     # reset mirror, the reset pair and the tail mirror
     wf, length, count = fingers("pre.XM1")
-    xm1 = mos("pre.XM1", "p", wf, length, ["in"] * count, alternate(count, "vdd", "input_drain"),
-              {"in": [("top", 0), ("bottom", 0)]}, {"vdd": ("in", 0.3), "input_drain": ("in", 0.7)},
-              "vdd")
+    xm1 = mos("pre.XM1", "p", wf, length, ["in"] * count, alternate(count, "vdd_in", "input_drain"),
+              {"in": [("top", 0), ("bottom", 0)]}, {"vdd_in": ("in", 0.3), "input_drain": ("in", 0.7)},
+              "vdd_in")
     wf, length, count = fingers("pre.XM2")
     half = count // 2
     xm2 = [mos("pre.XM2" + side, "p", wf, length, ["cas"] * half, alternate(half, "input_drain", "pre_amp"),
@@ -596,7 +596,7 @@ def main(path):
     row2_top = max(d.top() for d in placed[-14:])
 
     b2 = row2_top + 1.0
-    b2_top = routing.band("B2", b2, ["vss", "vdd", "input_drain", "cas", "aux_mirror", "aux_n1", "aux_n2", "aux",
+    b2_top = routing.band("B2", b2, ["vss", "vdd", "vdd_in", "input_drain", "cas", "aux_mirror", "aux_n1", "aux_n2", "aux",
                                      "shift_gate", "pre_amp", "m1", "tail", "vref", "rst_sense", "ptail_g", "irst"])
 
     # row 3: load cascode, irst divider, bias resistors
@@ -666,15 +666,15 @@ def main(path):
     row5_top = max(xrf.top(), xmc.top())
 
     b5 = row5_top + 1.0
-    b5_top = routing.band("B5", b5, ["vdd", "shift_gate", "shift_diode"])
+    b5_top = routing.band("B5", b5, ["vdd_in", "shift_gate", "shift_diode"])
 
     # row 6: shift diode filter, its MOS capacitor and the diode load
     wf, length, count = fingers("pre.XMS")
     cap_rows = 3
     assert count % cap_rows == 0
     per_row = count // cap_rows
-    scap_parts = [mos("pre.XMS", "p", wf, length, ["shift_gate"] * per_row, ["vdd"] * (per_row + 1),
-                      {"shift_gate": [("top", 0)]}, {"vdd": ("in", 0.5)}, "vdd") for _ in range(cap_rows)]
+    scap_parts = [mos("pre.XMS", "p", wf, length, ["shift_gate"] * per_row, ["vdd_in"] * (per_row + 1),
+                      {"shift_gate": [("top", 0)]}, {"vdd_in": ("in", 0.5)}, "vdd_in") for _ in range(cap_rows)]
     # the wells of the rows are 1.27 um apart, not merged
     xms = stack("pre.XMS", [(part, 0, k * (wf + 2.8)) for k, part in enumerate(scap_parts)])
     xrs = resistor("pre.XRS", *RESISTORS["pre.XRS"], "shift_diode", "shift_gate")
@@ -686,7 +686,7 @@ def main(path):
     row6_top = max(xms.top(), xrs.top(), xrx.top())
 
     b6 = row6_top + 1.0
-    b6_top = routing.band("B6", b6, ["vss", "vdd", "shift_gate", "shift_diode", "ref_source", "aux_source",
+    b6_top = routing.band("B6", b6, ["vss", "vdd_in", "shift_gate", "shift_diode", "ref_source", "aux_source",
                                      "aux"])
 
     # row 7: auxiliary amplifier
@@ -696,8 +696,8 @@ def main(path):
     wf, length, count = fingers("pre.XMP")
     xmp = mos("pre.XMP", "p", wf, length, ["shift_gate"] * count, alternate(count, "aux_source", "aux"),
               {"shift_gate": [("top", 0)]}, {"aux_source": ("in", 0.3), "aux": ("in", 0.7)}, "aux_source")
-    xrr = resistor("pre.XRR", *RESISTORS["pre.XRR"], "vdd", "ref_source")
-    xrp = resistor("pre.XRP", *RESISTORS["pre.XRP"], "vdd", "aux_source")
+    xrr = resistor("pre.XRR", *RESISTORS["pre.XRR"], "vdd_in", "ref_source")
+    xrp = resistor("pre.XRP", *RESISTORS["pre.XRP"], "vdd_in", "aux_source")
     cc_w, cc_l = MIMS["pre.XCC"]
     xcc = mim("XCC", cc_w, cc_l, top_pad=True)
     y7 = b6_top + 1.0
@@ -714,7 +714,7 @@ def main(path):
         # row 2, input device and cascode
         (xm2[0], "input_drain", "B2", -0.51), (xm2[0], "pre_amp", "B2", 1.5), (xm2[0], "cas", "B2", 3.0),
         # two drops join the gate bars at both ends of every finger and take in down to B1
-        (xm1, "in", "B1", 7.0), (xm1, "in", "B1", 11.0), (xm1, "vdd", "B2", 2.0), (xm1, "input_drain", "B2", 4.0),
+        (xm1, "in", "B1", 7.0), (xm1, "in", "B1", 11.0), (xm1, "vdd_in", "B2", 2.0), (xm1, "input_drain", "B2", 4.0),
         (xm2[1], "input_drain", "B2", -0.51), (xm2[1], "pre_amp", "B2", 1.5), (xm2[1], "cas", "B2", 3.0),
         (xma, "input_drain", "B2", 0.5), (xma, "aux_mirror", "B2", 2.0), (xma, "shift_gate", "B2", 3.5),
         (guard, "vss", "B2", -1.4), (guard, "vss", "B1", 43.4, "vss2"), (ground, "vss", "B1", 1.0),
@@ -749,13 +749,13 @@ def main(path):
         (xrf, "bias_gate", "B4", xrf.term["bias_gate"]), (xrf, "load_gate", "B4", xrf.term["load_gate"]),
         (xmc, "load_gate", "B4", 20.0), (xmc, "vss", "B4", 40.0),
         # row 6
-        (xms, "shift_gate", "B5", 20.0), (xms, "vdd", "B5", 40.0),
+        (xms, "shift_gate", "B5", 20.0), (xms, "vdd_in", "B5", 40.0),
         (xrs, "shift_diode", "B5", xrs.term["shift_diode"]), (xrs, "shift_gate", "B6", xrs.term["shift_gate"]),
         (xrx, "shift_diode", "B5", xrx.term["shift_diode"]), (xrx, "vss", "B6", xrx.term["vss"]),
         # row 7
-        (xrr, "vdd", "B6", xrr.term["vdd"]), (xrr, "ref_source", "B6", xrr.term["ref_source"]),
+        (xrr, "vdd_in", "B6", xrr.term["vdd_in"]), (xrr, "ref_source", "B6", xrr.term["ref_source"]),
         (xmr, "ref_source", "B6", -0.51), (xmr, "shift_diode", "B6", 2.0),
-        (xrp, "vdd", "B6", xrp.term["vdd"]), (xrp, "aux_source", "B6", xrp.term["aux_source"]),
+        (xrp, "vdd_in", "B6", xrp.term["vdd_in"]), (xrp, "aux_source", "B6", xrp.term["aux_source"]),
         (xmp, "aux_source", "B6", -0.51), (xmp, "aux", "B6", 2.0), (xmp, "shift_gate", "B6", 3.5),
     ]
     for dev, net, bands, lx, *track in drops:
@@ -778,7 +778,7 @@ def main(path):
     x_spine = max(d.right() for d in placed) + 3.0
     spines = [
         ("vss", [("B2", "vss"), ("B3", "vss"), ("B4", "vss"), ("B6", "vss")]),
-        ("vdd", [("B2", "vdd"), ("B5", "vdd"), ("B6", "vdd")]),
+        ("vdd_in", [("B2", "vdd_in"), ("B5", "vdd_in"), ("B6", "vdd_in")]),
         ("shift_gate", [("B2", "shift_gate"), ("B5", "shift_gate"), ("B6", "shift_gate")]),
         ("shift_diode", [("B5", "shift_diode"), ("B6", "shift_diode")]),
         ("aux", [("B2", "aux"), ("B6", "aux")]),
@@ -797,7 +797,7 @@ def main(path):
 
     # port labels on the trunks, pre_out on its bottom plate and test on its top plate
     labels = []
-    for net, band in (("vdd", "B2"), ("vss", "B2"), ("in", "B1"), ("pre_amp", "B2"), ("rst_sense", "B2"),
+    for net, band in (("vdd", "B2"), ("vdd_in", "B2"), ("vss", "B2"), ("in", "B1"), ("pre_amp", "B2"), ("rst_sense", "B2"),
                       ("vref", "B2"), ("ibias_pre", "B3"), ("irst", "B2"), ("aux", "B6"), ("cas", "B2")):
         x0, x1 = routing.trunks[(band, net)]
         labels.append((net, "met4", x0, routing.track_y(band, net)))
