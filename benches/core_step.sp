@@ -35,12 +35,8 @@ vpulse pulse_s 0 PWL(0 0 6u 0 6.02u {qe*1.602177e-19/20f})
 rpulse pulse_s pulse 50
 cinj   pulse in 20f
 
-* The inner node sets serve the schematic, where the slow nodes otherwise leave
-* pre_out drifting by millivolts; the extracted core names these nets
-* xpre_input_drain and so on, and ngspice ignores the sets there.
-.nodeset v(in)=0.83 v(pre_out)=0.9 v(cas)=0.52
-.nodeset v(xcore.xpre.input_drain)=1.49 v(xcore.xpre.load_gate)=1.0
-.nodeset v(xcore.xrst.tail)=1.45 v(xcore.xrst.m1)=0.19 v(xcore.xrst.ptail_g)=1.26
+* load_gate is labelled in the core's layout, so it has one name on both views
+.nodeset v(in)=0.83 v(pre_out)=0.9 v(cas)=0.52 v(xcore.load_gate)=1.0
 .ic v(in)={in_start} v(pre_out)={pre_start}
 
 .control

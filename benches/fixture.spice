@@ -48,10 +48,9 @@ chit    hit 0 10f
 
 * The reset loop, the baseline holder and the comparator's latch leave nodes that
 * only picoamperes or a bistable pair decide, so the solver starts from the intended
-* operating point to avoid a false solution. The core's inner nets carry the names
-* that its extracted netlist gives them.
+* operating point to avoid a false solution. Inside the core only its ports and
+* the nets labelled in its layout are set, which both views name alike.
 .nodeset v(in)=0.83 v(xchan.pre_out)=0.9 v(xchan.cas)=0.52 v(out_sh)=0.5 v(hit)=0
-.nodeset v(xchan.xloops.xcore.xpre_input_drain)=1.49 v(xchan.xloops.xcore.xpre_load_gate)=1.0
-.nodeset v(xchan.xloops.xcore.xrst_tail)=1.45 v(xchan.xloops.xcore.xrst_m1)=0.19 v(xchan.xloops.xcore.xrst_ptail_g)=1.26
+.nodeset v(xchan.xloops.xcore.load_gate)=1.0
 .nodeset v(xchan.xloops.xsh.sum)=0.57 v(xchan.xloops.xsh.hold)=0.39 v(xchan.xloops.xsh.hd)=0.2
 .nodeset v(xchan.xloops.xcmp.left)=0.89 v(xchan.xloops.xcmp.right)=0.18 v(xchan.xloops.xcmp.stage2)=1.8

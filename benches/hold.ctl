@@ -13,8 +13,8 @@ source benches/solve.ctl
 setplot $op_plot
 let in_op = v(in)
 let pre_op = v(xchan.pre_out)
-let load_op = v(xchan.xloops.xcore.xpre_load_gate)
-let shift_op = v(xchan.xloops.xcore.xpre_shift_gate)
+let load_op = v(xchan.xloops.xcore.load_gate)
+let shift_op = v(xchan.xloops.xcore.shift_gate)
 set pre_rest = "$&pre_op"
 alterparam in_start = $&in_op
 alterparam pre_start = $&pre_op

@@ -18,7 +18,7 @@ rpulse pulse_s pulse 50
 cinj   pulse in 20f
 
 .save v(out_sh) v(hit) v(vdd) v(vref) v(vref_sh) v(in) v(xchan.pre_out)
-.save v(xchan.xloops.xcore.xpre_load_gate) v(xchan.xloops.xcore.xpre_shift_gate)
+.save v(xchan.xloops.xcore.load_gate) v(xchan.xloops.xcore.shift_gate)
 
 .control
 set check_at = 9.95u

@@ -4,7 +4,9 @@
 
 .subckt core vdd vdd_in vss in pre_amp pre_out rst_sense test vref ibias_pre irst aux cas
 
-xpre vdd_in vss in pre_amp ibias_pre aux cas preamp
+* The two filtered bias gates are nets of the core itself, labelled in its
+* layout, so that the decks reach them by one name on both views.
+xpre vdd_in vss in pre_amp ibias_pre aux cas load_gate shift_gate preamp
 xrst vdd vss in rst_sense vref irst reset_loop
 
 * Cf, five 100 fF units in series. The same unit builds Cs2 and Cf2 in the

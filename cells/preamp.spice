@@ -1,6 +1,6 @@
 * charge-sensitive preamplifier, regulated PMOS cascode
 
-.subckt preamp vdd_in vss in out ibias_pre aux cg
+.subckt preamp vdd_in vss in out ibias_pre aux cg load_gate shift_gate
 
 * input branch
 XM1 input_drain in vdd_in vdd_in sky130_fd_pr__pfet_01v8 W=400 L=0.35 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4 ; weak inversion, sized for 3 pF detector

@@ -801,13 +801,19 @@ def main(path):
                       ("vref", "B2"), ("ibias_pre", "B3"), ("irst", "B2"), ("aux", "B6"), ("cas", "B2")):
         x0, x1 = routing.trunks[(band, net)]
         labels.append((net, "met4", x0, routing.track_y(band, net)))
+    # inner nets that the benches hold, named in the top cell so that
+    # extraction keeps their names
+    inner = []
+    for net, band in (("load_gate", "B4"), ("shift_gate", "B5")):
+        x0, x1 = routing.trunks[(band, net)]
+        inner.append((net, "met4", x0, routing.track_y(band, net)))
     labels.append(("pre_out", "met3", units[4].ox + cf_w / 2, 1.0))
     labels.append(("test", "met4", xct.ox + ct_w - 0.55, ct_l / 2))
 
-    write(path, placed + [routing.wires], labels)
+    write(path, placed + [routing.wires], labels, inner)
 
 
-def write(path, devs, labels):
+def write(path, devs, labels, inner):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("core")
@@ -825,6 +831,9 @@ def write(path, devs, labels):
         pin = layout.layer(*PIN_LAYERS[layer])
         top.shapes(pin).insert(db.Box(cx - 150, cy - 150, cx + 150, cy + 150))
         top.shapes(pin).insert(db.Text(net, db.Trans(cx, cy)))
+        top.shapes(layout.layer(*TEXT_LAYERS[layer])).insert(db.Text(net, db.Trans(cx, cy)))
+    for net, layer, x, y in inner:
+        cx, cy = int(round(snap(x) * 1000)), int(round(snap(y) * 1000))
         top.shapes(layout.layer(*TEXT_LAYERS[layer])).insert(db.Text(net, db.Trans(cx, cy)))
     layout.write(path)
 
