@@ -163,6 +163,26 @@ Larger loads slowed the latch
    dead time after 700 e to 4.35 us. The tail was raised four times (to about
    12 uA) to keep the latch as fast as before, for 16 uW.
 
+Nulling sink
+------------
+
+Cascode headroom
+   At ss_1v62_0C with 1 nA nulled, ``in`` sits at 0.57 V and the sink's output
+   cascode kept only 50.6 mV above its Vdsat, because its lower device held the
+   reference diode's 0.48 V. A cascode diode eight times wider lowered that node
+   by 75 mV, but the lower devices then ran at unequal Vds and the mirror error
+   at 1 nA moved pre_out 71 mV at ff_1v98_70C. The sink is now a wide-swing
+   mirror: the lower diode takes its gate from the top of the reference stack,
+   and both cascodes sit on a bias of their own, a copy of ``inull`` turned up
+   by a PMOS mirror into a narrow diode at four times the current. The lower
+   devices run at the same 0.12 to 0.15 V, and the output cascode keeps about
+   410 mV at ss_1v62_0C_rclow.
+
+Kit bin for the cascode bias diode
+   The first bias diode, W=0.42 L=80, has no model bin at that size, and
+   ngspice stopped with "could not find a valid modelname". It is drawn as
+   eight W=1 L=20 devices in series on one gate.
+
 Channel benches
 ---------------
 
@@ -242,6 +262,19 @@ Transient start off its operating point
    pre_out and the two bias gates; the worst start of 30 samples fell from
    3.6 mV to 0.24 mV in a start-only deck.
 
+Supply record on the wrong pin
+   The first supply bench with two supplies chose the stepped source with
+   ``if $stepped eq vsupply``, which ngspice does not read as a string
+   comparison, so every step went onto ``vdd_in``. It now uses strcmp, as the
+   stability bench does.
+
+Calibration pulse read as a supply response
+   With ``in`` off vdd, a 1 mV step moves ``pre_out`` by a fraction of a
+   millivolt, and the supply bench's 1000 e calibration pulse at 6 us was still
+   decaying (about 7.5 mV at 20 us) when the step came, so it read as 1000 e of
+   supply charge. The calibration pulse now comes at the end of the run, after
+   the steps' window.
+
 Drawn core
 ----------
 
@@ -276,15 +309,6 @@ in coupled to pre_amp
    The first side straps of the input gate bars ran past the cascode drains and
    gave 0.126 fF between in and pre_amp, about 0.6% of gain. Straps in met3 over
    the input device replaced them (0.003 fF).
-
-Nulling sink cascode headroom
-   At ss_1v62_0C with 1 nA nulled, ``in`` sits at 0.57 V and the sink's output
-   cascode keeps only 50.6 mV above its Vdsat, because its lower device holds the
-   reference diode's 0.48 V. A cascode diode eight times wider lowers that node
-   by 75 mV, but the lower devices then run at unequal Vds and the mirror error
-   at 1 nA moved pre_out 71 mV at ff_1v98_70C. The change was taken back; the
-   thin margin is listed in doc/corners.rst, and a wide-swing cascode with its
-   own bias branch is the fix that keeps the ratio.
 
 Core bench loaded by the first shaper
    benches/core_step.sp loaded pre_out with the first cut's R_i and Cs2 (540 um,
