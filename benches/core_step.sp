@@ -1,5 +1,5 @@
 * core_step: preamplifier output step per 1000 e, core alone with the shaper's input as its load
-.param cdet=3p qe=1000 in_start=0.83 pre_start=0.9
+.param cdet=3p qe=1000 in_start=0.83 pre_start=0.9 load_start=1.02 shift_start=0.67
 .include $ROOT/benches/values.spice
 .include $ROOT/cells/core.spice
 .option gmin=1e-15 num_threads=1
@@ -38,18 +38,28 @@ cinj   pulse in 20f
 * load_gate is labelled in the core's layout, so it has one name on both views
 .nodeset v(in)=0.83 v(pre_out)=0.9 v(cas)=0.52 v(xcore.load_gate)=1.0
 .ic v(in)={in_start} v(pre_out)={pre_start}
+.ic v(xcore.load_gate)={load_start} v(xcore.shift_gate)={shift_start}
 
 .control
+* tight reltol, as benches/hold.ctl sets for the channel: the reset tail is a
+* picoampere node, and within the default it lands millivolts off
+set reltol = 1e-5
+set trtol = 700
 set pre = pre_out
 set no_shaper
 source benches/solve.ctl
 
-* the transient starts with in and pre_out held at the operating point
+* the transient starts with in, pre_out and the two filtered bias gates held
+* at the operating point
 let in_op = v(in)
 let pre_op = v(pre_out)
+let load_op = v(xcore.load_gate)
+let shift_op = v(xcore.shift_gate)
 set pre_v = "$&pre_op"
 alterparam in_start = $&in_op
 alterparam pre_start = $&pre_op
+alterparam load_start = $&load_op
+alterparam shift_start = $&shift_op
 reset
 tran 2n 10u
 if abs(v(pre_out)[0] - $pre_v) gt 0.001

@@ -58,7 +58,11 @@ Ports
      - Role
    * - vdd, vss
      - supply
-     - single supply, 1.8 V nominal
+     - 1.8 V nominal, every block but the input device and its reference
+   * - vdd_in
+     - supply
+     - the input device, its level-shift reference and the detector's bias, at
+       vdd's voltage from a supply filtered on the chip
    * - in
      - analog in
      - photodiode anode, rests at about 0.83 V

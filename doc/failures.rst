@@ -318,3 +318,12 @@ Core bench loaded by the first shaper
    which skips its out_sh check where a deck sets no_shaper, and its load is the
    present shaper's R_i and Cs2. The heavier load lowered the step from 8.23 to
    8.16 mV/ke at tt and from 7.16 to 7.09 at ss_1v62_0C (window 6.9 to 9.9).
+
+Core bench on the schematic
+   With the reset loop's inner node sets gone, benches/core_step.sp on the
+   core's schematic saw ``pre_out`` drift 12.9 mV before the charge at tt. At the
+   default reltol the operating point left the reset pair's tail, a picoampere
+   node, 2 mV off its equilibrium. The bench now solves at the channel decks'
+   reltol of 1e-5 and holds both filtered bias gates at the start of its
+   transient, and reads 7.81 mV/ke on the schematic and 8.16 on the extracted
+   core at tt.
