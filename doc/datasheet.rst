@@ -22,8 +22,9 @@ baseline holder, and a continuous-time comparator with hysteresis:
 Signal and dark current flow into ``in``. The preamplifier's output steps down
 by Q/Cf, 8 mV for 1000 e, and the reset loop, a pair in weak inversion whose
 tail is ``irst`` divided by 144, brings it back to ``vref`` in about 240 us.
-The nulling sink is a cascoded 1:1 mirror of ``inull`` that takes the dark
-current away from ``in``, so the reset loop only has to carry the signal. The
+The nulling sink is a wide-swing cascoded 1:1 mirror of ``inull`` that takes
+the dark current away from ``in``, so the reset loop only has to carry the
+signal. The
 shaper integrates through R_i and Cs2 ahead of its virtual ground and
 differentiates with Cf2 and the transconductor Gf. Its two real poles give a
 peaking time near 1 us and 35 mV at the peak for 1000 e. Cs2 and Cf2 are 12.5
@@ -35,9 +36,10 @@ rising trip point, which ``vth`` sets, and falls when ``out_sh`` drops below the
 falling trip point, about 6 mV lower.
 
 The core (preamplifier, reset loop, Cf and the test capacitor) is drawn by
-layout/core.py. It covers 55100 um² and passes DRC in Magic and KLayout and LVS
-in netgen (``signoff run signoff/core.toml``, SIGNOFF PASS in a clean clone of
-commit fc480f2). Every figure of the channel is simulated on
+layout/core.py with ``vdd_in`` as a pin of its own. It covers 55300 um² and
+passes DRC in Magic and KLayout and LVS in netgen (``signoff run
+signoff/core.toml``, SIGNOFF PASS on commit 3a8a009). Every figure of the
+channel is simulated on
 the core's extracted netlist, with the nulling sink, shaper and comparator on
 their schematics with estimated wire loads.
 
@@ -421,21 +423,26 @@ ff_1v98_70C 2.98 and 3.85 us (the pulses table above).
 Supply noise and supply steps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The input device's source is on vdd, so a change of vdd moves ``in`` with it
-and draws Cdet times the change through Cf. A step of 1 mV on vdd looks like
-about 19500 e at the input. The noise of 80 e rms therefore corresponds to about
-4 uV at the input device's supply, and the 350 e threshold to about 18 uV, so
-the input device's supply must be quiet to well under 4 uV rms in the shaper's
-band. A supply pin of its own for the input branch, filtered on the chip, is the
-way to relax this.
+The input device and the whole of its reference (the level-shift diode, its
+resistors, filter capacitor and replica) are on ``vdd_in``, which carries 183
+uA of the channel's 217 uA at tt, and the detector's bias is returned to it.
+``in`` then follows ``vdd_in`` together with the photodiode's far plate, and a
+step on ``vdd_in`` draws charge only through the rest of the load on ``in`` (Cf,
+the test capacitor, the reset and sink drains and the wiring): about 820 e per
+mV at tt and 770 e per mV at ff_1v98_70C. The noise of 80 e rms therefore
+corresponds to about 0.1 mV on ``vdd_in`` and the 350 e threshold to about 0.4
+mV, so the chip must filter ``vdd_in`` to well under 0.1 mV rms in the shaper's
+band. A fast step of 1 mV down on ``vdd_in`` fires ``hit`` once.
 
-After a step, ``out_sh`` comes back within 5 mV of its baseline in 6 to 20 us at
-tt and ss for a step up and for 10 mV down. After 1 mV down it takes 170 to 190
-us, because the reset loop returns ``pre_out`` at its small-signal rate and the
-shaper passes part of that return. At ff_1v98_70C, 10 mV up holds ``out_sh`` off
-for 2.4 ms while ``pre_out`` is clipped. A step down fires ``hit`` once. From the
-supply bench (``make records`` on commit a6fa86d); doc/corners.rst has every
-case.
+``vdd`` carries every other block and the bias pins. A step of 1 mV there is
+about 40 to 50 e at the input and 10 mV about 250 to 290 e, below the
+threshold, and ``out_sh`` comes back within 2 mV of its baseline in about 1.3
+us. The row ``supply_rejection`` holds this at every corner: steps of 10 mV up
+and then down on ``vdd`` with 10 ns edges give no hit, and ``out_sh`` lies
+within 1.05 mV of its baseline from 50 us after either step (at ss_1v62_0C;
+0.49 mV at tt), from ``signoff sim signoff/channel.toml rejection`` at each
+corner on commit 162b425. The records at three corners, from the supply bench
+(``make records``), are in doc/corners.rst.
 
 A BGO pulse against a step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -537,7 +544,7 @@ Figure 3) to SKY130, and the reference below means that document.
      - nulled by an on-chip sink, set from outside slightly above the dark
        current because the preamplifier input can supply but not sink current
        (section 4, Figure 5)
-     - nulled by a cascoded 1:1 NMOS mirror of ``inull`` on chip, with the
+     - nulled by a wide-swing cascoded 1:1 NMOS mirror of ``inull`` on chip, with the
        reset loop sourcing or sinking the residual up to its tail
      - The reset loop carries only picoamperes, so ``inull`` must be trimmed
        per channel to a few picoamperes (finding 5 of the first review). Both
