@@ -13,7 +13,7 @@ XMP2 vcas  pb    vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.5
 XMP3 vcas  pb    vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP4 vcas  pb    vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP5 vcas  pb    vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB1 vcas  vcas  nb1 vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight in series at 4 times the current, Vgs about 3.5 nUt above XMC1
+XMB1 vcas  vcas  nb1 vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight in series at 4 times the current, so the lower devices keep about 3.5 nUt
 XMB2 nb1   vcas  nb2 vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB3 nb2   vcas  nb3 vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB4 nb3   vcas  nb4 vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
