@@ -1,5 +1,5 @@
 * core_step: preamplifier output step per 1000 e, core alone with the shaper's input as its load
-.param cdet=3p qe=1000 in_start=0.83 pre_start=0.9
+.param cdet=3p qe=1000 in_start=0.83 pre_start=0.9 load_start=1.02 shift_start=0.67
 .include $ROOT/benches/values.spice
 .include $ROOT/cells/core.spice
 .option gmin=1e-15 num_threads=1
@@ -9,13 +9,16 @@
 * node gets 1e15 ohm to ground.
 .option vntol=1e-9 cshunt=1e-18 rshunt=1e15
 
-vsupply vdd 0 {vdd}
+vsupply    vdd_s    0 {vdd}
+rsupply    vdd_s    vdd 1
+vsupply_in vdd_in_s 0 {vdd}
+rsupply_in vdd_in_s vdd_in 1
 
 * pre_amp, rst_sense and aux are joined here as the channel joins them
-xcore vdd 0 in pre_out pre_out pre_out test vref ibias_pre irst cas cas core
+xcore vdd vdd_in 0 in pre_out pre_out pre_out test vref ibias_pre irst cas cas core
 
 * detector, references and bias currents
-cdet      in 0 {cdet}
+cdet      in vdd_in {cdet}
 vref_src  vref_s 0 {vref_v}
 rref      vref_s vref 10k
 vtest     test 0 0
@@ -32,25 +35,31 @@ vpulse pulse_s 0 PWL(0 0 6u 0 6.02u {qe*1.602177e-19/20f})
 rpulse pulse_s pulse 50
 cinj   pulse in 20f
 
-* The inner node sets serve the schematic, where the slow nodes otherwise leave
-* pre_out drifting by millivolts; the extracted core names these nets
-* xpre_input_drain and so on, and ngspice ignores the sets there.
-.nodeset v(in)=0.83 v(pre_out)=0.9 v(cas)=0.52
-.nodeset v(xcore.xpre.input_drain)=1.49 v(xcore.xpre.load_gate)=1.0
-.nodeset v(xcore.xrst.tail)=1.45 v(xcore.xrst.m1)=0.19 v(xcore.xrst.ptail_g)=1.26
+* load_gate is labelled in the core's layout, so it has one name on both views
+.nodeset v(in)=0.83 v(pre_out)=0.9 v(cas)=0.52 v(xcore.load_gate)=1.0
 .ic v(in)={in_start} v(pre_out)={pre_start}
+.ic v(xcore.load_gate)={load_start} v(xcore.shift_gate)={shift_start}
 
 .control
+* tight reltol, as benches/hold.ctl sets for the channel: the reset tail is a
+* picoampere node, and within the default it lands millivolts off
+set reltol = 1e-5
+set trtol = 700
 set pre = pre_out
 set no_shaper
 source benches/solve.ctl
 
-* the transient starts with in and pre_out held at the operating point
+* the transient starts with in, pre_out and the two filtered bias gates held
+* at the operating point
 let in_op = v(in)
 let pre_op = v(pre_out)
+let load_op = v(xcore.load_gate)
+let shift_op = v(xcore.shift_gate)
 set pre_v = "$&pre_op"
 alterparam in_start = $&in_op
 alterparam pre_start = $&pre_op
+alterparam load_start = $&load_op
+alterparam shift_start = $&shift_op
 reset
 tran 2n 10u
 if abs(v(pre_out)[0] - $pre_v) gt 0.001

@@ -5,8 +5,12 @@
 * trim: what inull carries beyond the dark current, the residual of a channel trim
 .param trim=0
 
-* The supply is a PWL that stays at vdd, so that a deck can step it with alter.
-vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+* Both supplies are PWLs that stay at vdd, so that a deck can step either with
+* alter. Each comes through 1 ohm of wiring.
+vsupply    vdd_s    0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+rsupply    vdd_s    vdd 1
+vsupply_in vdd_in_s 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+rsupply_in vdd_in_s vdd_in 1
 
 * A loose vntol leaves the slow nodes of the preamplifier (its 120 us load-gate
 * filter, the 200 us reset loop) a fraction of a millivolt off their DC values,
@@ -19,9 +23,9 @@ vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 * gets 1e15 ohm to ground (below a femtoampere at any node of the channel).
 .option rshunt=1e15
 
-* detector
-cdet  in 0 {cdet}
-ileak vdd in {ileak}
+* detector, returned to the input device's supply
+cdet  in vdd_in {cdet}
+ileak vdd_in in {ileak}
 inull vdd inull {ileak+trim}
 
 * references through their source impedance
@@ -44,9 +48,8 @@ chit    hit 0 10f
 
 * The reset loop and the baseline holder leave nodes that only picoamperes decide,
 * so the solver starts from the intended operating point to avoid a false solution.
-* The core's inner nets carry the names that its extracted netlist gives them. The
-* latch's node sets are in benches/latch.spice.
+* Inside the core only its ports and the nets labelled in its layout are set, which
+* both views name alike. The latch's node sets are in benches/latch.spice.
 .nodeset v(in)=0.83 v(xchan.pre_out)=0.9 v(xchan.cas)=0.52 v(out_sh)=0.5
-.nodeset v(xchan.xloops.xcore.xpre_input_drain)=1.49 v(xchan.xloops.xcore.xpre_load_gate)=1.0
-.nodeset v(xchan.xloops.xcore.xrst_tail)=1.45 v(xchan.xloops.xcore.xrst_m1)=0.19 v(xchan.xloops.xcore.xrst_ptail_g)=1.26
+.nodeset v(xchan.xloops.xcore.load_gate)=1.0
 .nodeset v(xchan.xloops.xsh.sum)=0.57 v(xchan.xloops.xsh.hold)=0.39 v(xchan.xloops.xsh.hd)=0.2

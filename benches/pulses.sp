@@ -6,7 +6,7 @@
 .include $ROOT/benches/start.spice
 .option gmin=1e-15 num_threads=1
 
-xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
+xchan vdd vdd_in 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
 
 vth_src vth_s 0 {vth_v}
 vtest   test  0 0
@@ -19,7 +19,7 @@ rpulse pulse_s pulse 50
 cinj   pulse in 20f
 
 .save v(out_sh) v(hit) v(vdd) v(vref) v(vref_sh) v(in) v(xchan.pre_out)
-.save v(xchan.xloops.xcore.xpre_load_gate) v(xchan.xloops.xcore.xpre_shift_gate)
+.save v(xchan.xloops.xcore.load_gate) v(xchan.xloops.xcore.shift_gate)
 
 .control
 set check_at = 9.95u

@@ -184,6 +184,26 @@ hit high without bias
    than 0.01 mV and ``hit`` rose 20 ns later after a pulse, and the
    ``unbiased`` row holds ``hit`` low.
 
+Nulling sink
+------------
+
+Cascode headroom
+   At ss_1v62_0C with 1 nA nulled, ``in`` sits at 0.57 V and the sink's output
+   cascode kept only 50.6 mV above its Vdsat, because its lower device held the
+   reference diode's 0.48 V. A cascode diode eight times wider lowered that node
+   by 75 mV, but the lower devices then ran at unequal Vds and the mirror error
+   at 1 nA moved pre_out 71 mV at ff_1v98_70C. The sink is now a wide-swing
+   mirror: the lower diode takes its gate from the top of the reference stack,
+   and both cascodes sit on a bias of their own, a copy of ``inull`` turned up
+   by a PMOS mirror into a narrow diode at four times the current. The lower
+   devices run at the same 0.12 to 0.15 V, and the output cascode keeps about
+   410 mV at ss_1v62_0C_rclow.
+
+Kit bin for the cascode bias diode
+   The first bias diode, W=0.42 L=80, has no model bin at that size, and
+   ngspice stopped with "could not find a valid modelname". It is drawn as
+   eight W=1 L=20 devices in series on one gate.
+
 Channel benches
 ---------------
 
@@ -276,6 +296,19 @@ Start off by the digits of a passed value
    sample 22 then starts 15 uV from its operating point instead of 1.15 mV.
    The 1 mV limit of benches/started.ctl is kept.
 
+Supply record on the wrong pin
+   The first supply bench with two supplies chose the stepped source with
+   ``if $stepped eq vsupply``, which ngspice does not read as a string
+   comparison, so every step went onto ``vdd_in``. It now uses strcmp, as the
+   stability bench does.
+
+Calibration pulse read as a supply response
+   With ``in`` off vdd, a 1 mV step moves ``pre_out`` by a fraction of a
+   millivolt, and the supply bench's 1000 e calibration pulse at 6 us was still
+   decaying (about 7.5 mV at 20 us) when the step came, so it read as 1000 e of
+   supply charge. The calibration pulse now comes at the end of the run, after
+   the steps' window.
+
 Drawn core
 ----------
 
@@ -311,15 +344,6 @@ in coupled to pre_amp
    gave 0.126 fF between in and pre_amp, about 0.6% of gain. Straps in met3 over
    the input device replaced them (0.003 fF).
 
-Nulling sink cascode headroom
-   At ss_1v62_0C with 1 nA nulled, ``in`` sits at 0.57 V and the sink's output
-   cascode keeps only 50.6 mV above its Vdsat, because its lower device holds the
-   reference diode's 0.48 V. A cascode diode eight times wider lowers that node
-   by 75 mV, but the lower devices then run at unequal Vds and the mirror error
-   at 1 nA moved pre_out 71 mV at ff_1v98_70C. The change was taken back; the
-   thin margin is listed in doc/corners.rst, and a wide-swing cascode with its
-   own bias branch is the fix that keeps the ratio.
-
 Core bench loaded by the first shaper
    benches/core_step.sp loaded pre_out with the first cut's R_i and Cs2 (540 um,
    one 24.88 um plate), its bias values were typed in apart from the channel's
@@ -354,3 +378,12 @@ Stray-hit bound overflowed
    which overflows beyond a few hundred hits, and the record stopped once the
    dark current gave 920 stray hits at zero charge. The terms are now summed in
    logs.
+
+Core bench on the schematic
+   With the reset loop's inner node sets gone, benches/core_step.sp on the
+   core's schematic saw ``pre_out`` drift 12.9 mV before the charge at tt. At the
+   default reltol the operating point left the reset pair's tail, a picoampere
+   node, 2 mV off its equilibrium. The bench now solves at the channel decks'
+   reltol of 1e-5 and holds both filtered bias gates at the start of its
+   transient, and reads 7.81 mV/ke on the schematic and 8.16 on the extracted
+   core at tt.
