@@ -15,10 +15,13 @@
 * carries lost into the control section
 vlost lost_n 0 {lost}
 
-xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
+xchan vdd vdd_in 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
 
-* supply and references, 10 us ramps from zero
-vsupply vdd 0 PWL(0 0 10u {vdd})
+* supplies, each through 1 ohm, and references, 10 us ramps from zero
+vsupply    vdd_s    0 PWL(0 0 10u {vdd})
+rsupply    vdd_s    vdd 1
+vsupply_in vdd_in_s 0 PWL(0 0 10u {vdd})
+rsupply_in vdd_in_s vdd_in 1
 vref_src    vref_s    0 PWL(0 0 10u {vref_v})
 rref        vref_s    vref 10k
 vref_sh_src vref_sh_s 0 PWL(0 0 10u {vref_sh_v})
@@ -36,9 +39,9 @@ ibias_sh  vdd ibias_sh PWL(0 0 10u {ibias_sh_i} {t_off} {ibias_sh_i} {t_off+10u}
 ibias_cmp vdd ibias_cmp PWL(0 0 10u {ibias_cmp_i} {t_off} {ibias_cmp_i} {t_off+10u} {ibias_cmp_i*keep_cmp}
 + {t_on} {ibias_cmp_i*keep_cmp} {t_on+10u} {ibias_cmp_i})
 
-* detector, with dark current nulled while inull is there
-cdet  in 0 {cdet}
-ileak vdd in    PWL(0 0 10u {ileak})
+* detector, returned to vdd_in, with dark current nulled while inull is there
+cdet  in vdd_in {cdet}
+ileak vdd_in in PWL(0 0 10u {ileak})
 inull vdd inull PWL(0 0 10u {ileak} {t_off} {ileak} {t_off+10u} {ileak*keep_null}
 + {t_on} {ileak*keep_null} {t_on+10u} {ileak})
 vtest test 0 0
@@ -47,7 +50,7 @@ vtest test 0 0
 xsample out_sh 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 chit    hit 0 10f
 
-.save v(vdd) v(in) v(xchan.pre_out) v(vref) v(out_sh) v(vref_sh) v(hit) i(vsupply) v(lost_n)
+.save v(vdd) v(in) v(xchan.pre_out) v(vref) v(out_sh) v(vref_sh) v(hit) i(vsupply) i(vsupply_in) v(lost_n)
 
 .control
 tran 10u 3 0 1m
@@ -58,9 +61,10 @@ let ready = time ge 0.9
 let gone = (time ge 1.9) * (time le 2)
 let after = time ge 2
 
-* state just before the pin returns
-let supply_ua = -mean(i(vsupply) * gone) / mean(gone) * 1e6
-let normal_ua = -mean(i(vsupply) * (time ge 0.9) * (time le 1)) / mean((time ge 0.9) * (time le 1)) * 1e6
+* state just before the pin returns; the supply current is the sum of both pins
+let i_total = i(vsupply) + i(vsupply_in)
+let supply_ua = -mean(i_total * gone) / mean(gone) * 1e6
+let normal_ua = -mean(i_total * (time ge 0.9) * (time le 1)) / mean((time ge 0.9) * (time le 1)) * 1e6
 meas tran pre_lost find v(xchan.pre_out) at=2
 meas tran sh_lost find v(out_sh) at=2
 let high = v(hit) gt (v(vdd)[n-1] / 2)

@@ -7,7 +7,7 @@
 
 * No node set on the latch here (benches/latch.spice is left out), so hit starts
 * from whatever state the operating point finds.
-xchan vdd 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
+xchan vdd vdd_in 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
 
 * threshold noise: a unit gaussian held 0.5 us, scaled to the rms of out_sh
 vunit   unit  0 dc 0 trrandom(2 0.5u 0 1 0)

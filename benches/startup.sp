@@ -1,5 +1,5 @@
 * startup: power-up of the channel from every node at zero
-.param cdet=3p ileak=0 trim=0
+.param cdet=3p ileak=0 trim=0 lag=0
 .include $ROOT/benches/values.spice
 .include $ROOT/cells/channel.spice
 .option gmin=1e-15 num_threads=1
@@ -15,26 +15,30 @@
 
 xchan vdd vdd_in 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
 
-* supply, references and bias pins, 10 us ramps
-vsupply    vdd_s    0 PWL(0 0 10u {vdd})
+* supply, references and bias pins, 10 us ramps. lag sets the order of the two
+* supplies: vdd_in ramps lag after vdd when it is positive, vdd ramps -lag after
+* vdd_in when it is negative. The references, the bias pins and inull ramp with
+* vdd, and the dark current with vdd_in.
+.param t_dd={max(0 - lag, 0)} t_in={max(lag, 0)}
+vsupply    vdd_s    0 PWL(0 0 {t_dd+1p} 0 {t_dd+10u} {vdd})
 rsupply    vdd_s    vdd 1
-vsupply_in vdd_in_s 0 PWL(0 0 10u {vdd})
+vsupply_in vdd_in_s 0 PWL(0 0 {t_in+1p} 0 {t_in+10u} {vdd})
 rsupply_in vdd_in_s vdd_in 1
-vref_src    vref_s    0 PWL(0 0 10u {vref_v})
+vref_src    vref_s    0 PWL(0 0 {t_dd+1p} 0 {t_dd+10u} {vref_v})
 rref        vref_s    vref 10k
-vref_sh_src vref_sh_s 0 PWL(0 0 10u {vref_sh_v})
+vref_sh_src vref_sh_s 0 PWL(0 0 {t_dd+1p} 0 {t_dd+10u} {vref_sh_v})
 rref_sh     vref_sh_s vref_sh 10k
-vth_src     vth_s     0 PWL(0 0 10u {vth_v})
+vth_src     vth_s     0 PWL(0 0 {t_dd+1p} 0 {t_dd+10u} {vth_v})
 rvth        vth_s     vth 10k
-ibias_pre vdd ibias_pre PWL(0 0 10u {ibias_pre_i})
-irst      vdd irst      PWL(0 0 10u {irst_i})
-ibias_sh  vdd ibias_sh  PWL(0 0 10u {ibias_sh_i})
-ibias_cmp vdd ibias_cmp PWL(0 0 10u {ibias_cmp_i})
+ibias_pre vdd ibias_pre PWL(0 0 {t_dd+1p} 0 {t_dd+10u} {ibias_pre_i})
+irst      vdd irst      PWL(0 0 {t_dd+1p} 0 {t_dd+10u} {irst_i})
+ibias_sh  vdd ibias_sh  PWL(0 0 {t_dd+1p} 0 {t_dd+10u} {ibias_sh_i})
+ibias_cmp vdd ibias_cmp PWL(0 0 {t_dd+1p} 0 {t_dd+10u} {ibias_cmp_i})
 
 * detector, returned to vdd_in; trim is the residual of the inull trim, on the sink side when positive
 cdet  in vdd_in {cdet}
-ileak vdd_in in PWL(0 0 10u {ileak})
-inull vdd inull PWL(0 0 10u {ileak+trim})
+ileak vdd_in in PWL(0 0 {t_in+1p} 0 {t_in+10u} {ileak})
+inull vdd inull PWL(0 0 {t_dd+1p} 0 {t_dd+10u} {ileak+trim})
 vtest test 0 0
 
 * loads
