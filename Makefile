@@ -83,6 +83,12 @@ records: layout
 	grep -h 'hit\|width' build/records/deadtime/spec/deadtime/tt_1v80_27C/run.log | tee build/records/deadtime.txt
 	signoff sim $(RECORDS) startup --corner ff_1v98_70C --at trim=0,3p --out build/records/startup_trim \
 	  | grep '^startup' | tee build/records/startup_trim.txt
+	# the two supplies in either order, vdd_in up to 100 ms after vdd and before it
+	signoff sim $(RECORDS) startup --corner tt_1v80_27C --at lag=-100m,-1m,0,1m,100m -j 2 --out build/records/startup_order \
+	  | grep '^startup' | tee build/records/startup_order.txt
+	# each bias pin at zero for 1 s on a running channel, then restored
+	signoff sim $(RECORDS) bias_loss --corner tt_1v80_27C --at lost=1,2,3,4,5 -j 2 --out build/records/bias_loss \
+	  | grep '^bias_loss' | tee build/records/bias_loss.txt
 	for corner in $(LOCKED); do \
 	  signoff sim $(RECORDS) supply --corner $$corner --out build/records/supply_$$corner > /dev/null || exit 1; \
 	  grep -h '^step\|not come' build/records/supply_$$corner/spec/supply/$$corner/run.log \
