@@ -1,5 +1,5 @@
 * hysteresis: rising and falling trip points of the comparator on a slow triangle
-.param vth_v=0.5078 ibias_cmp_i=2u
+.include $ROOT/benches/values.spice
 
 vsupply   vdd  0 {vdd}
 ibias_cmp vdd  ibias_cmp {ibias_cmp_i}

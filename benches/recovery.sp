@@ -10,8 +10,10 @@ xchan vdd vdd_in 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_
 
 * The comparator sees about 3 mV rms of shaped noise on silicon (80 e rms), which
 * transient devices do not make. We add it on the threshold side, so that out_sh
-* stays clean for the residual, as a seeded gaussian held for 0.5 us.
-vth_src vth_s 0 dc {vth_v} trrandom(2 0.5u 0 2.9m 0)
+* stays clean for the residual, as a seeded gaussian held for 0.5 us. Its steps
+* start 0.1 us late, so that none falls on the pulse's edge or the end of the run:
+* two time points a rounding apart stop the run with a time step too small.
+vth_src vth_s 0 dc {vth_v} trrandom(2 0.5u 0.1u 2.9m 0)
 vtest   test  0 0
 
 vpulse pulse_s 0 PWL(0 0 6u 0 6.02u {qe*1.602177e-19/20f})

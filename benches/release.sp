@@ -9,16 +9,16 @@
 * from whatever state the operating point finds.
 xchan vdd vdd_in 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
 
-* threshold noise: a unit gaussian held 0.5 us, scaled to the rms of out_sh
-vunit   unit  0 dc 0 trrandom(2 0.5u 0 1 0)
+* threshold noise: a unit gaussian held 0.5 us, scaled to the rms of out_sh. Its
+* steps start 0.1 us late, so that none falls on a pulse's edge or the end of the
+* run: two time points a rounding apart stop the run with a time step too small.
+vunit   unit  0 dc 0 trrandom(2 0.5u 0.1u 1 0)
 vth_src vth_m 0 {vth_v}
 enoise  vth_s vth_m unit 0 {noise_v}
 vtest   test  0 0
 
-* 700 e at 6.25 us, then 7000 e more at 22.25 us. The edges fall between the
-* noise's 0.5 us steps: an edge on the same time point as a step stopped 6 of 30
-* samples with a time step too small.
-vpulse pulse_s 0 PWL(0 0 6.25u 0 6.27u {700*1.602177e-19/20f} 22.25u {700*1.602177e-19/20f} 22.27u {7700*1.602177e-19/20f}) ac 1
+* 700 e at 6 us, then 7000 e more at 22 us
+vpulse pulse_s 0 PWL(0 0 6u 0 6.02u {700*1.602177e-19/20f} 22u {700*1.602177e-19/20f} 22.02u {7700*1.602177e-19/20f}) ac 1
 rpulse pulse_s pulse 50
 cinj   pulse in 20f
 
@@ -43,18 +43,18 @@ let n = length(high)
 let t = time[1,n-1]
 let rises = (high[1,n-1] - high[0,n-2]) gt 0.5
 let falls = (high[0,n-2] - high[1,n-1]) gt 0.5
-let first = (t gt 6.25u) * (t lt 22.25u)
-let second = t gt 22.25u
+let first = (t gt 6u) * (t lt 22u)
+let second = t gt 22u
 
 * hit must be low at rest, rise after the 700 e pulse, and be low again by the
 * 7000 e pulse. A hit that never rises or never falls is given the whole gap,
 * 16 us, which fails the row.
 meas tran rest_max max v(hit) from=5u to=6u
-meas tran gap_end find v(hit) at=22.2u
+meas tran gap_end find v(hit) at=21.95u
 let release_us = 16
 let rose = mean(rises * first) * (n - 1)
 if (rest_max lt half) and (gap_end lt half) and (rose gt 0)
-  let release_us = (vecmax(falls * first * t) - 6.25u) * 1e6
+  let release_us = (vecmax(falls * first * t) - 6u) * 1e6
 else
   echo "hit did not rise and fall within the gap: at rest $&rest_max V, rises $&rose, at 21.95 us $&gap_end V"
 end

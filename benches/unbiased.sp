@@ -1,8 +1,8 @@
 * unbiased: hit must stay low while the comparator has no bias current
-.param vth_v=0.5078 ibias_cmp_i=0
+.include $ROOT/benches/values.spice
 
 vsupply   vdd  0 {vdd}
-ibias_cmp vdd  ibias_cmp {ibias_cmp_i}
+ibias_cmp vdd  ibias_cmp 0
 vth_src   vth_s 0 {vth_v}
 rvth      vth_s vth 10k
 

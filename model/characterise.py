@@ -69,11 +69,8 @@ def blocks(header, netlist, folder):
     if any(later <= earlier for (_, earlier), (_, later) in zip(curve, curve[1:])) or peaks[0] <= 0:
         raise model.ModelError(f"the shaped peak does not rise with the charge: {peaks}")
 
-    # comparator alone on a slow ramp, at the channel's bench values
-    template = BENCHES / "hysteresis.sp"
-    bench = model.deck_params(BENCHES / "values.spice")
-    shared = {name: bench[name] for name in model.deck_params(template) if name in bench}
-    log = model.run_spice(model.spice_deck(template, header, netlist, shared), folder, "comparator")
+    # comparator alone on a slow ramp; the deck includes the channel's bench values
+    log = model.run_spice(model.spice_deck(BENCHES / "hysteresis.sp", header, netlist), folder, "comparator")
     ramp_rise_v = model.figure(log, "rise_trip_v")
     values["trip_fall_v"] = model.figure(log, "fall_trip_v")
 
