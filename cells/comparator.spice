@@ -6,17 +6,18 @@
 XMB0 ibias_cmp ibias_cmp vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pin diode, 2 uA
 XMB1 pbias ibias_cmp vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA to pmos diode
 XMP0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference, 0.5 uA
-XMP1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=1 nf=24 ad=28.71 as=28.71 pd=205.2 ps=205.2 $ tail near 18 uA drives the latch nodes; more would leave it under 50 mV of headroom at ss_1v62_0C
+XMP1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=1 nf=24 ad=28.71 as=28.71 pd=205.2 ps=205.2 $ tail near 18 uA drives the latch nodes; 24 uA left it under 50 mV of headroom at ss_1v62_0C
 XMP2 stage2 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gain stage load, 0.5 uA
 
 * input pair
 * The pair wells sit on the tail node. With them on vdd the body effect leaves the tail
-* no headroom at 1.62 V, ss, 0 C. The pair runs at half the current density of a
-* 160 um pair at 24 uA, which lowers its Vsg by about 25 mV and leaves the tail source
-* 77 mV over its Vdsat at ss_1v62_0C. A wider pair would couple more of the latch's
-* swing back into out_sh through its gate-drain overlap.
-XM1 left inp tail tail sky130_fd_pr__pfet_01v8 W=240 L=0.7 nf=24 ad=36.98 as=36.98 pd=262.35 ps=262.35 $ 168 um2 for 0.73 mV falling-trip sigma, weak inversion
-XM2 right inn tail tail sky130_fd_pr__pfet_01v8 W=240 L=0.7 nf=24 ad=36.98 as=36.98 pd=262.35 ps=262.35 $ 168 um2 for 0.73 mV falling-trip sigma, weak inversion
+* no headroom at 1.62 V, ss, 0 C. At about 18 uA the pair runs at 0.6 times the current
+* density of a 160 um pair at 24 uA, which lowers its Vsg by about 15 mV and leaves the
+* tail source about 68 mV over its Vdsat at ss_1v62_0C. A wider pair couples more of
+* the latch's swing back into out_sh through its gate-drain overlap and lengthens the
+* peaking time at ss_1v62_70C_rchigh (1.29 us here, 1.30 us at W=240).
+XM1 left inp tail tail sky130_fd_pr__pfet_01v8 W=200 L=0.7 nf=20 ad=30.81 as=30.81 pd=218.6 ps=218.6 $ 140 um2 for 0.78 mV falling-trip sigma, weak inversion
+XM2 right inn tail tail sky130_fd_pr__pfet_01v8 W=200 L=0.7 nf=20 ad=30.81 as=30.81 pd=218.6 ps=218.6 $ 140 um2 for 0.78 mV falling-trip sigma, weak inversion
 
 * diode and cross-coupled loads
 * The latch flips when the holding device's drain rises to the turn-on of the other
