@@ -2,10 +2,12 @@
 .param cdet=3p ileak=0
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
-.include $ROOT/benches/latch.spice
 .include $ROOT/benches/start.spice
 .option gmin=1e-15 num_threads=1
 
+* No node set on the latch (benches/latch.spice is left out): with them, one
+* mismatch sample at tt fell back on the transient solve of its operating point
+* and did not finish in 30 minutes. A latch that starts high is caught below.
 xchan vdd vdd_in 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
 
 vth_src vth_s 0 {vth_v}
