@@ -9,7 +9,7 @@
 xchan vdd vdd_in 0 in test vref vref_sh vth ibias_pre irst inull ibias_sh ibias_cmp out_sh hit channel
 
 * The comparator sees about 3 mV rms of shaped noise on silicon (80 e rms), which
-* transient devices do not make. We add it on the threshold side, so that out_sh
+* transient devices do not make. It is added on the threshold side, so that out_sh
 * stays clean for the residual, as a seeded gaussian held for 0.5 us. Its steps
 * start 0.1 us late, so that none falls on the pulse's edge or the end of the run:
 * two time points a rounding apart stop the run with a time step too small.

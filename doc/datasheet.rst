@@ -33,7 +33,7 @@ so the gain and the ratio of the time constants hold at every corner. The
 baseline holder sets the DC level of ``out_sh`` to ``vref_sh`` with a time
 constant of about 5 ms. ``hit`` rises when ``out_sh`` passes the comparator's
 rising trip point, which ``vth`` sets, and falls when ``out_sh`` drops below the
-falling trip point, about 6 mV lower.
+falling trip point, about 5.3 mV lower.
 
 The core (preamplifier, reset loop, Cf and the test capacitor) is drawn by
 layout/core.py with ``vdd_in`` as a pin of its own. It covers 55300 um² and
@@ -63,8 +63,9 @@ Ports
      - 1.8 V nominal, every block but the input device and its reference
    * - vdd_in
      - supply
-     - the input device, its level-shift reference and the detector's bias, at
-       vdd's voltage from a supply filtered on the chip
+     - the input device, its level-shift reference and the detector's bias,
+       at vdd's voltage from the same regulator, decoupled on the chip and
+       quiet to well under 0.1 mV rms in the shaper's band (supply note below)
    * - in
      - analog in
      - photodiode anode, rests at about 0.83 V
@@ -127,7 +128,7 @@ bandgap and a bias DAC. The testbenches apply them as follows.
    * - vref_sh
      - 0.5 V through 10 kOhm
    * - vth
-     - 0.5065 V through 10 kOhm, a rising threshold of 350 e at tt
+     - 0.5074 V through 10 kOhm, a rising threshold of 350 e at tt
    * - ibias_pre
      - 10 uA
    * - irst
@@ -169,14 +170,12 @@ The table is made by ``make datasheet`` (tools/datasheet.py) from the
 spec/values.csv of ``signoff run signoff/channel.toml``, the limits of
 signoff/channel.limits.toml and signoff/channel.toml, and signoff/pending. Its
 first line names the run and the commit. The copy committed here comes from
-``.ci/run`` in a clean clone of commit 059f0be, whose ``signoff run`` of both
-configurations gave SIGNOFF PASS.
+``.ci/run`` in a clean clone of commit @CIC@, whose ``signoff run`` of both
+configurations gave @VERDICT@.
 
 .. include:: datasheet_table.rst
 
-The same run gives 34.87 mV/ke, 0.992 us, 188.4 e fwhm, 0.390 mW and a threshold
-dispersion of 52.6 e sigma at tt, as ``make crossings`` gave on commit d04c804
-(README). The threshold averages 339 e over the 30 samples of that run.
+@SAMERUN@
 
 Pulses
 ~~~~~~
@@ -186,7 +185,7 @@ Pulses
    ``out_sh`` and ``hit`` for 700 e and then 2000 e at tt_1v80_27C, ss_1v62_0C
    and ff_1v98_70C, on the extracted core (``make plot``, which runs
    ``signoff sim signoff/records/channel.toml pulses`` at each corner, on
-   commit a296d07).
+   commit 48fe993).
 
 The pulses bench injects the charge through a 20 fF bench capacitor, so it is
 exact at every corner. From the same runs:
@@ -200,20 +199,20 @@ exact at every corner. From the same runs:
      - ``hit`` width, 700 e (us)
      - ``hit`` width, 2000 e (us)
    * - tt_1v80_27C
-     - 24.3
-     - 69.7
-     - 3.58
-     - 4.62
+     - 24.0
+     - 69.3
+     - 3.24
+     - 4.31
    * - ss_1v62_0C
-     - 21.6
-     - 62.0
-     - 4.05
-     - 5.33
+     - 21.4
+     - 61.7
+     - 3.65
+     - 4.98
    * - ff_1v98_70C
-     - 26.8
-     - 76.8
-     - 2.98
-     - 3.85
+     - 26.5
+     - 76.4
+     - 2.73
+     - 3.61
 
 Records
 ~~~~~~~
@@ -286,7 +285,7 @@ rate times the charge of each hit. The loop is a five-transistor
 transconductor, so it sinks or sources at most its tail, and its output
 current is the tail times the tanh of ``pre_out - vref`` over 2nU_T.
 
-We measured its static curve directly. With 200 pA of dark current and
+Its static curve was measured directly. With 200 pA of dark current and
 ``inull`` set 1 to 8 pA short of it, the net current into ``in`` is what a mean
 signal current looks like to the loop (``signoff sim signoff/records/channel.toml
 leakage --corner tt_1v80_27C --at ileak=200p --at trim=0,-1p,-2p,-3p,-4p,-5p,-6p,-8p,2p,4p``,
@@ -327,8 +326,8 @@ on opposite sides of ``vref``, 47.8 mV apart for 7 pA, so the slope there is
 about 6.8 mV/pA. The decay
 record gives a slower loop than this. Cf over the 243.8 us decay at tt is 82 pS,
 which would be 12 mV/pA. The decay is read as the time back to 1/e, which also
-carries the loop's second pole (52 degrees of phase margin at tt), so we take
-the static curve for the mean current.
+carries the loop's second pole (52 degrees of phase margin at tt), so the
+static curve is taken for the mean current.
 
 At 700 e a hit (1.12e-16 C), 5.8 pA is about 50000 hits a second. A trim residual
 on the side of the signal takes its share of the 5.8 pA one for one. Two other
@@ -394,7 +393,7 @@ Dead time
 releases a little late because the latch regenerates slowly near its trip
 (doc/corners.rst). A second pulse during that time is lost. From the dead-time
 bench at tt (``signoff sim signoff/records/channel.toml deadtime --corner
-tt_1v80_27C``, on commit fc480f2):
+tt_1v80_27C``, on commit 6ca9670):
 
 .. list-table::
    :header-rows: 1
@@ -408,45 +407,49 @@ tt_1v80_27C``, on commit fc480f2):
      - 20000
    * - ``hit`` width (us)
      - no hit
-     - 2.12
-     - 3.58
-     - 4.63
-     - 5.47
-     - 6.09
+     - no hit (threshold 353.5 e at tt)
+     - 3.24
+     - 4.32
+     - 5.17
+     - 5.79
    * - ``hit`` rises after the pulse (ns)
      -
-     - 1388
-     - 573
-     - 308
-     - 188
-     - 138
+     -
+     - 563
+     - 299
+     - 181
+     - 133
 
-At ss_1v62_0C the width is 4.05 us at 700 e and 5.33 us at 2000 e, and at
-ff_1v98_70C 2.98 and 3.85 us (the pulses table above).
+At ss_1v62_0C the width is 3.65 us at 700 e and 4.98 us at 2000 e, and at
+ff_1v98_70C 2.73 and 3.61 us (the pulses table above).
 
 Supply noise and supply steps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The input device and the whole of its reference (the level-shift diode, its
 resistors, filter capacitor and replica) are on ``vdd_in``, which carries 183
-uA of the channel's 217 uA at tt, and the detector's bias is returned to it.
+uA of the channel's 222.6 uA at tt, and the detector's bias is returned to it.
 ``in`` then follows ``vdd_in`` together with the photodiode's far plate, and a
 step on ``vdd_in`` draws charge only through the rest of the load on ``in`` (Cf,
 the test capacitor, the reset and sink drains and the wiring): about 820 e per
-mV at tt and 770 e per mV at ff_1v98_70C. The noise of 80 e rms therefore
-corresponds to about 0.1 mV on ``vdd_in`` and the 350 e threshold to about 0.4
-mV, so the chip must filter ``vdd_in`` to well under 0.1 mV rms in the shaper's
-band. A fast step of 1 mV down on ``vdd_in`` fires ``hit`` once.
+mV at tt, 890 at ss_1v62_0C and 770 at ff_1v98_70C. The noise of 80 e rms
+therefore corresponds to about 0.1 mV on ``vdd_in`` and the 350 e threshold to
+about 0.4 mV. A filter at these currents cannot be built on the chip, so
+``vdd_in`` comes from vdd's regulator, decoupled on the chip, and must carry
+well under 0.1 mV rms in the shaper's band and no step
+beyond a fraction of a millivolt: a step of 1 mV down on ``vdd_in`` with a
+10 ns edge fires ``hit`` once at tt, ss_1v62_0C and ff_1v98_70C.
 
 ``vdd`` carries every other block and the bias pins. A step of 1 mV there is
-about 40 to 50 e at the input and 10 mV about 250 to 290 e, below the
-threshold, and ``out_sh`` comes back within 2 mV of its baseline in about 1.3
-us. The row ``supply_rejection`` holds this at every corner: steps of 10 mV up
-and then down on ``vdd`` with 10 ns edges give no hit, and ``out_sh`` lies
-within 1.05 mV of its baseline from 50 us after either step (at ss_1v62_0C;
-0.49 mV at tt), from ``signoff sim signoff/channel.toml rejection`` at each
-corner on commit 162b425. The records at three corners, from the supply bench
-(``make records``), are in doc/corners.rst.
+about 27 to 42 e at the input and 10 mV about 270 to 300 e, below the
+threshold; ``out_sh`` moves by 3.1 mV at most and comes back within 2 mV of its
+baseline in about 1.3 us. The row ``supply_rejection`` holds this at every
+corner: steps of 10 mV up and then down on ``vdd`` with 10 ns edges give no
+hit, and ``out_sh`` lies within 1.05 mV (ss_1v62_0C; 0.49 mV at tt, 0.42 mV at
+ff_1v98_70C) of its baseline from 50 us after either
+step (``signoff run signoff/channel.toml --only spec -j 8`` on commit 48fe993). The records at
+three corners, from the supply bench (``make records``), are in
+doc/corners.rst, "Supply steps".
 
 A BGO pulse against a step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -496,7 +499,7 @@ Figure 3) to SKY130, and the reference below means that document.
        (173 + 13 C, section 4, Table 1).
    * - Power
      - 5 mW a channel (section 4)
-     - 0.390 mW at tt, about 217 uA
+     - 0.401 mW at tt, 222.6 uA from both supplies (commit 48fe993)
      - A wearable module. The specification allows 0.55 mW.
    * - Feedback capacitor
      - 20 fF, 50 mV/fC (section 3)

@@ -288,3 +288,209 @@ from the runs.
        referenced to vdd, so a supply step still draws Cdet·dV through Cf; the
        supply noise allowed at the input device is stated from the record.
      - Supply-step record at tt, ss and ff (doc/corners.rst).
+
+Review after the model landed
+-----------------------------
+
+The channel with its model was run as a new user would (a fresh clone, an empty
+HOME, ``.ci/run`` and the README's commands), and its netlists, decks, layout
+script and documents were read. Findings 25 to 32, 34, 37 and 38 come from that
+review. The change of the input's supply (``vdd_in``, below) changes the
+architecture, so the specification and the plan with that change were then read
+by one reviewer who had nothing else, working concrete cases through by hand;
+findings 39 to 48 are that reviewer's, and the cases that held are listed after
+the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The falling trip lay about 3.4 mV above the resting ``out_sh`` against
+       1.66 mV sigma of comparator and holder offset, so about 2% of channels
+       would keep ``hit`` high after a pulse or chatter on the noise. No row
+       saw ``hit`` fall: the threshold bench reads ``hit`` at rest only where
+       the latch's node sets put it.
+     - blocks real use
+     - A 140 um^2 input pair, 1.5 times the tail current and a cross-coupled
+       ratio of 1.072 (hysteresis 5.36 mV at tt); ``vth`` set for 350 e. The
+       falling trip clears the rest by 4.15 sigma at the worst corner,
+       ss_1v62_0C
+       (doc/corners.rst, "Falling trip and baseline"). A first cut at twice
+       the tail current left the tail source under the headroom row's 50 mV
+       at ss_1v62_0C, and a wider pair lengthened the peaking time at
+       ss_1v62_70C_rchigh past its limit (doc/failures.rst).
+     - Row ``release`` (``hit`` low within 10 us of 700 e, 30 samples at tt
+       and the two fast corners, no node set on the latch); row
+       ``hysteresis_mismatch``.
+   * - 26
+     - The locked ``retrigger`` row draws one noise record a corner with
+       2.9 mV rms on ``vth`` everywhere, while ``out_sh`` carries 3.5 mV rms at
+       ff_1v98_70C; five draws see a 2% retrigger rate about one time in ten.
+     - a row too weak for its claim
+     - The release bench puts on ``vth`` a seeded gaussian whose rms is that
+       corner's ``.noise`` rms at ``out_sh``, with the sample's own seed.
+     - Row ``retrigger_mismatch`` (one hit for 7000 e in each of 30 samples at
+       tt and the two fast corners).
+   * - 27
+     - ``in`` followed vdd through the input device's held Vsg: 1 mV on vdd was
+       about 19500 e, and every bench had an ideal supply.
+     - blocks use on a shared supply
+     - The input device and its whole reference on ``vdd_in``, with the
+       detector returned there; every bench drives both supplies through
+       1 ohm.
+     - Row ``supply_rejection`` and ``supply_rejection_hits`` at every corner;
+       the supply record (doc/corners.rst, "Supply steps").
+   * - 28
+     - The model's large-signal curve was the preamplifier's alone and its trip
+       came from a slow ramp: it fired at 303 e against 338 e for the
+       transistors, and its efficiency record put the 50% point at 218 e.
+     - records misstate the chip
+     - The curve is the shaper's output driven by the preamplifier's own
+       steps, and the rising trip is set where the model fires at the charge
+       that the channel's threshold search finds.
+     - Rows ``model_agreement`` and ``model_agreement_20ke`` at every corner;
+       the model bench prints both thresholds; ``make linearity`` and ``make
+       efficiency`` (doc/model.rst, doc/records.rst).
+   * - 29
+     - The planted fault ``reset_pair_swapped`` looked as if it were caught
+       only where the operating point falls back to a transient.
+     - none
+     - None needed: the fault's run fails the leakage row at every corner and
+       every dark current.
+     - The fault run of ``.ci/run``.
+   * - 30
+     - ``.ci/run`` failed on a fresh machine: tools/curves.py imports
+       matplotlib, which nothing installed.
+     - blocks CI on a fresh machine
+     - ``.ci/run`` installs NumPy and matplotlib when the Python lacks them,
+       and checks that both import.
+     - ``.ci/run`` on a clean clone with an empty HOME; the install step run
+       in a fresh virtual environment.
+   * - 31
+     - ``make main`` failed in a fresh clone: the channel's configuration names
+       the core's layout, which ``main`` did not build.
+     - blocks the first command
+     - ``main`` depends on ``layout``.
+     - ``make main`` from a fresh clone with an empty HOME.
+   * - 32
+     - The decks held and read the core's inner nets by the names that
+       extraction gives them, so no deck ran on the schematic; the log parser
+       existed three times and hit efficiency was defined twice.
+     - a view lost; code that can disagree with itself
+     - The two filtered bias gates are nets of the core, labelled in its
+       layout, and the decks hold only those and the ports. tools/printed.py
+       is the one parser; the model holds the one definition of efficiency.
+     - Gain, peaking and noise at tt on both views (doc/corners.rst,
+       "Schematic and extracted core"); tests/test_printed.py.
+   * - 34
+     - A ``vdd_in`` for the input device and its resistors alone would leave
+       XMS (20 pF from ``shift_gate``) on vdd, so a 10 mV step would still
+       move the input drain by about 9 mV; and 1 ohm of supply wiring lowers
+       ``in`` by 0.18 mV where the headroom row kept 0.5 mV.
+     - the supply row would fail
+     - The whole reference (XRR, XMR, XRX, XRS, XMS, XMP, XRP) is on
+       ``vdd_in``. The nulling sink became a wide-swing mirror with a bias
+       branch of its own, which keeps its output cascode about 410 mV.
+     - Rows ``supply_rejection`` and ``headroom`` at every corner.
+   * - 37
+     - The new rows, each with transients of its own, would add about 570
+       transients to the threshold search's 240 and take CI past 30 minutes.
+     - CI past its limit
+     - One transient a sample (700 e, then 7000 e) gives the release and the
+       retrigger figures; the supply rows are one transient a corner.
+     - The time of ``.ci/run`` in the README (@CITIME@).
+   * - 38
+     - In a transient under mismatch at ff_1v98_70C, 3 of 30 samples stopped at
+       the 1 mV start check.
+     - a 30-sample row loses samples
+     - ``in`` reaches the transient's start with all its digits (the six that
+       ngspice passes and their remainder); the pulses of the release bench
+       fall between the noise's steps, after an edge on a step stopped 6 of 30
+       samples with a time step too small.
+     - Rows ``release`` and ``retrigger_mismatch`` with every sample measured.
+   * - 39
+     - If the auxiliary amplifier or its level shift stayed on vdd, the input
+       drain would still be held from vdd.
+     - would undo the split
+     - None needed: every PMOS of the preamplifier, the cascode and the
+       auxiliary amplifier has its source and well on ``vdd_in``
+       (cells/preamp.spice).
+     - LVS of the core against that netlist.
+   * - 40
+     - Nothing ties ``vdd_in`` to vdd, and the plan gives no allowed
+       difference between them.
+     - a use left open
+     - The datasheet asks for ``vdd_in`` at vdd's voltage, from the same
+       regulator, decoupled on the chip. A static difference was not run.
+     - Not run.
+   * - 41
+     - The power row must count both supplies.
+     - would understate the power
+     - The power bench sums the currents of ``vdd`` and ``vdd_in``.
+     - Row ``power``.
+   * - 42
+     - A filter for ``vdd_in`` cannot be built on the chip at these currents;
+       the chip can only decouple it, so ``vdd_in`` needs its own limits for
+       noise and steps, in electrons per millivolt.
+     - a requirement not stated
+     - The supply record gives the charge per millivolt of ``vdd_in`` and the
+       datasheet's supply note states the noise and step that ``vdd_in`` may
+       carry.
+     - The supply record (doc/corners.rst, "Supply steps").
+   * - 43
+     - A filter capacitor returned to the wrong rail turns a supply step into
+       a gate step.
+     - would fail the supply row
+     - None needed: XMS, the level shift's filter, is on ``vdd_in`` with the
+       devices it biases, and XMC, the load gate's, on vss with the load.
+     - Row ``supply_rejection``.
+   * - 44
+     - "No hit" after a supply step is weak: a step can move ``out_sh`` well
+       short of the threshold and still bias every later pulse.
+     - a row too weak
+     - ``supply_rejection`` also holds ``out_sh`` within 2 mV of its baseline
+       from 50 us after each step, and the supply record prints each step's
+       excursion at ``pre_out`` and ``out_sh`` as charge.
+     - Row ``supply_rejection``; the supply record.
+   * - 45
+     - Start-up now depends on the order of the two supplies and on the
+       detector's side of the trim residual.
+     - costs start-up margin
+     - None needed: the start-up bench takes the supplies' lag as a parameter.
+     - Start-up record with ``vdd_in`` 100 ms before and after vdd, and with
+       a trim residual (doc/corners.rst, "Start-up").
+   * - 46
+     - In weak inversion the wide-swing bias branch needs a large ratio, or its
+       lower devices fall out of saturation.
+     - would fail the headroom row
+     - The bias branch runs a narrow diode of eight devices in series at four
+       times ``inull``, so the lower devices keep 0.12 to 0.15 V against about
+       40 mV of Vdsat.
+     - Row ``headroom`` at every corner.
+   * - 47
+     - The reset pair's n-well on vdd couples a vdd step into ``in`` through
+       its drain junction: 1 to 2 fF is 60 to 120 e per 10 mV.
+     - costs supply rejection
+     - Not changed: 10 mV on vdd moves ``pre_out`` by @PREVDD@ and ``out_sh``
+       by @SHVDD@, with no hit at any corner, against the 350 e threshold.
+       Moving the pair's well to ``vdd_in`` is left for the redrawing of the
+       blocks.
+     - Row ``supply_rejection``; the supply record.
+   * - 48
+     - The redrawn core must keep every moved body on ``vdd_in``, with its own
+       well, guard and the n-well spacing, or it risks latch-up.
+     - blocks the drawn core
+     - The core is redrawn with ``vdd_in`` as a pin of its own and its wells.
+     - DRC in Magic and KLayout and LVS in netgen (``signoff run
+       signoff/core.toml``).
+
+Cases that the reviewer worked through and found sound: the nulling sink on
+vss, the reset loop's tail mirror (about 13 e for a 10 mV step), the baseline
+holder, the comparator's trip, which sees vdd only through its own supply, and
+the 0.18 mV that 1 ohm drops at 180 uA.

@@ -168,12 +168,52 @@ Falling trip near the baseline
    ``out_sh`` at tt, about 2.7 sigma of the comparator's falling-trip offset
    (1.33 mV, mostly the 40 um^2 pair) and the holder's offset (1.03 mV)
    combined, so a few percent of channels would have kept ``hit`` high after a
-   pulse. Fixed with a 112 um^2 pair (0.83 mV), the tail doubled to about
-   24 uA with loads at W/L of 2, which halves the overdrive that the latch needs
-   (about 0.7 mV at 350 e), and the cross-coupled ratio lowered from 1.085 to
-   1.072 (hysteresis 6.18 to 5.26 mV at tt). ``vth`` rose from 0.5065 to
-   0.5078 V for 350 e, and the falling trip now clears the baseline by about
-   4.7 sigma (doc/corners.rst).
+   pulse. The first repair was a 112 um^2 pair (0.83 mV), the tail doubled to
+   about 24 uA with loads at W/L of 2, which halves the overdrive that the latch
+   needs (about 0.7 mV at 350 e), and the cross-coupled ratio lowered from
+   1.085 to 1.072 (hysteresis 6.18 to 5.26 mV at tt), with ``vth`` raised from
+   0.5065 to 0.5078 V for 350 e. That left the tail out of headroom (next
+   note); the comparator now has a 140 um^2 pair at about 18 uA, and the
+   falling-trip margin at each corner is in doc/corners.rst.
+
+Comparator tail out of headroom
+   The falling-trip repair ran a 112 um^2 pair (W=160, L=0.7) at 24 uA. The
+   pair's Vsg at ss_1v62_0C (1.017 V) then left the tail source XMP1 104 mV of
+   Vds against 63 mV of Vdsat, and the headroom row read 41.4 mV against its
+   50 mV in the first full run of the channel with ``vdd_in``. These changes
+   were tried, each at tt with the hysteresis bench over 30 samples: the pair at
+   L=0.5 and the same area gave 86 mV of headroom but dropped the hysteresis to
+   3.86 mV (2.32 mV in one sample); a low-threshold pair left no hysteresis at
+   all (0.03 mV); a pair twice as wide at 24 uA gave 77 mV, but its gate-drain
+   overlap carried enough of the latch's swing into ``out_sh`` that the gain
+   bench found a peak at the flip, 0.42 us after the charge. Half the tail
+   (12 uA) gave 62 mV but needed ``vth`` 0.8 mV lower for 350 e, and the
+   falling trip would have cleared the rest by only about 3.7 sigma at tt (from
+   its trips and the holder's 1.14 mV; not run as a row). A pair of W=240 at
+   about 18 uA gave 77 mV and 5.34 mV of hysteresis, but in the next full run
+   of the channel its overlap coupling lengthened the peaking time at
+   ss_1v62_70C_rchigh to 1.302 us, over the peaking row's 1.3 us; the
+   160 um pair at 15 uA gave 1.280 us and 66 mV, with the falling trip about
+   3.9 sigma above the rest at tt. The pair is now W=200, L=0.7 (140 um^2) at
+   about 18 uA: 68 mV of headroom at ss_1v62_0C, 1.291 us of peaking at
+   ss_1v62_70C_rchigh, 5.36 mV of hysteresis at tt (3.42 mV in the worst of 30
+   samples), 0.78 mV of falling-trip sigma, and ``vth`` 0.50755 V for 350 e.
+   Each of these was run at one corner with ``signoff sim``.
+
+Threshold search held in a transient solve
+   In the same full run, sample 14 of the threshold search at tt fell back on
+   ngspice's transient solve of the operating point and had not finished after
+   the 30 minutes that a run may take, so the threshold row had no value. The
+   latch's node sets in benches/latch.spice still held ``left`` and ``right``
+   at 0.89 and 0.18 V, the rest of the comparator before its repair, against
+   0.72 to 0.74 and 0.12 to 0.14 V now (the release bench, which sets no node
+   on the latch, over 30 samples). They were set to 0.73 and 0.13 V, and the
+   same sample hung again in the next run. The release bench, with no node
+   set on the latch, had solved that sample; the threshold bench now leaves
+   benches/latch.spice out too, and sample 14 then finishes in about 4
+   minutes (``signoff sim signoff/channel.toml threshold --corner
+   tt_1v80_27C``, all 30 samples measured). A latch that came up high would
+   read as a threshold of zero, which fails the row.
 
 hit high without bias
    With ``ibias_cmp`` at zero, XMP2 and the latch carry only leakage, and XM7
@@ -308,6 +348,30 @@ Calibration pulse read as a supply response
    decaying (about 7.5 mV at 20 us) when the step came, so it read as 1000 e of
    supply charge. The calibration pulse now comes at the end of the run, after
    the steps' window.
+
+Noise steps on other time points
+   On the channel with ``vdd_in``, 6 of 30 samples of the release bench at tt
+   stopped at 6 us with "Timestep too small" (trouble at the test source's
+   branch), and in the full channel run the recovery bench stopped so at 4 of
+   5 corners. The threshold noise of both benches steps every 0.5 us from time
+   zero, so its steps fall on the pulse's edge at 6 us and on the end of the
+   run, two time points a rounding apart; moving the pulses of both benches to
+   6.25 us only moved the recovery bench's failure to its last point at
+   46 us. The noise now starts its steps 0.1 us late, off every other time
+   point of both decks.
+
+Release bench without the second supply
+   The release bench came from a branch before ``vdd_in`` and kept its own
+   channel instance with one supply pin, so every sample stopped with "Too few
+   parameters for subcircuit". It now names ``vdd_in``, as the fixture does.
+
+Supply order read as a non-increasing time
+   The start-up bench's lag between the two supplies was first written as
+   ``lag < 0 ? -lag : 0``. With vdd 1 ms late, ngspice warned of
+   non-increasing PWL time points in every source that ramps with vdd and
+   stopped with "breakpoint in the past". Written as ``max(0 - lag, 0)`` the
+   same lag runs; which part of the first form ngspice misread was not looked
+   into.
 
 Drawn core
 ----------

@@ -86,10 +86,10 @@ noiseless peak at the charge that the search found, so the model fires at that
 charge. A bisection of 20 steps on the noiseless model, from 0 to 1000 e,
 checks it and prints ``model_threshold_e`` beside the transistors'
 ``threshold_e`` and their difference ``threshold_error_pct``. The rising trip
-lies 1.0 to 1.5 mV above the ramp's (``overdrive_mv``, table below). The
+lies 0.8 to 1.3 mV above the ramp's (``overdrive_mv``, table below). The
 falling trip stays the ramp's, so the model's hysteresis is the comparator's
-own plus that overdrive. The hysteresis deck carries its own ``vth_v`` and ``ibias_cmp_i``,
-and the bench sets both to the values of ``benches/values.spice``.
+own plus that overdrive. The hysteresis deck includes ``benches/values.spice``,
+so the comparator runs at the channel's ``vth`` and ``ibias_cmp``.
 
 The threshold search adds about 60 s of one core a corner and the 20000 e
 transient about 25 s, so the bench takes 4.5 min at tt against 2.8 min
@@ -108,10 +108,8 @@ every corner. The planted fault ``pre_out_load`` (10 pF typed for the 10 fF
 wire load on ``pre_out``) moves the channel's gain at tt to 27.2 mV/ke and the
 error to 28.9%, which the row ``model_agreement`` catches.
 
-From ``signoff sim signoff/records/channel.toml model --corner C`` in
-``make linearity`` for the three locked corners and ``signoff sim
-signoff/channel.toml model --corner C`` for the other two, one run a corner, on
-commit ec5c73b:
+From the model bench at the five corners in ``signoff run signoff/channel.toml
+--only spec -j 8`` on commit 48fe993, one run a corner:
 
 .. list-table::
    :header-rows: 1
@@ -127,49 +125,49 @@ commit ec5c73b:
      - Error (%)
    * - tt_1v80_27C
      - 70.3
-     - 0.800 / 0.850
-     - 239.6
-     - 11.12
-     - 34.867 / 35.062
-     - 0.56
-     - 684.5 / 686.8
-     - 0.34
+     - 0.811 / 0.866
+     - 240.4
+     - 11.00
+     - 34.596 / 34.770
+     - 0.50
+     - 679.9 / 681.7
+     - 0.27
    * - ss_1v62_0C
      - 58.4
-     - 0.948 / 1.010
-     - 260.8
-     - 11.32
-     - 31.017 / 31.127
-     - 0.35
-     - 581.5 / 582.6
-     - 0.18
+     - 0.960 / 1.026
+     - 261.6
+     - 11.22
+     - 30.786 / 30.889
+     - 0.33
+     - 578.9 / 579.7
+     - 0.15
    * - ff_1v98_70C
      - 87.2
-     - 0.670 / 0.707
-     - 180.0
-     - 10.71
-     - 38.435 / 38.828
-     - 1.02
-     - 748.5 / 750.0
-     - 0.20
+     - 0.679 / 0.721
+     - 181.9
+     - 10.58
+     - 38.099 / 38.455
+     - 0.93
+     - 742.3 / 742.5
+     - 0.03
    * - ff_1v98_0C_rclow
      - 74.2
-     - 0.621 / 0.655
-     - 199.2
-     - 10.92
-     - 39.417 / 39.765
-     - 0.88
-     - 771.3 / 776.2
-     - 0.64
+     - 0.630 / 0.669
+     - 198.6
+     - 10.78
+     - 39.080 / 39.398
+     - 0.81
+     - 764.5 / 768.6
+     - 0.54
    * - ss_1v62_70C_rchigh
      - 68.6
-     - 1.019 / 1.083
-     - 238.7
-     - 11.23
-     - 30.639 / 30.763
-     - 0.41
-     - 600.0 / 594.4
-     - 0.93
+     - 1.033 / 1.101
+     - 239.3
+     - 11.13
+     - 30.395 / 30.513
+     - 0.39
+     - 596.9 / 590.8
+     - 1.03
 
 The same runs give each corner's threshold and the compression of each block
 at 20000 e, its peak per 1000 e against that at 1000 e:
@@ -183,37 +181,37 @@ at 20000 e, its peak per 1000 e against that at 1000 e:
      - Preamplifier compression at 20000 e (%)
      - Shaper compression at 20000 e (%)
    * - tt_1v80_27C
-     - 337.9 / 337.9
-     - 1.21
+     - 353.5 / 353.5
+     - 1.02
      - 0.51
-     - 1.56
+     - 1.47
    * - ss_1v62_0C
-     - 369.1 / 369.1
-     - 0.98
+     - 384.8 / 384.8
+     - 0.85
      - 0.35
-     - 6.12
+     - 5.86
    * - ff_1v98_70C
-     - 326.2 / 326.2
-     - 1.52
+     - 341.8 / 341.8
+     - 1.20
      - 1.33
-     - 2.13
+     - 2.17
    * - ff_1v98_0C_rclow
-     - 294.9 / 294.9
-     - 1.46
+     - 310.5 / 310.5
+     - 1.28
      - 0.23
-     - 2.18
+     - 2.23
    * - ss_1v62_70C_rchigh
-     - 412.1 / 412.1
-     - 1.05
-     - 2.25
-     - 1.18
+     - 427.7 / 427.7
+     - 0.80
+     - 2.26
+     - 0.97
 
-The model reads 0.4 to 1% high at 1000 e at every corner. The unloaded step is
+The model reads 0.3 to 0.9% high at 1000 e at every corner. The unloaded step is
 taken 0.5 us after the charge and corrected for the reset decay; the small
 remainder is the 10 fF of wire on ``pre_out`` and the shaper's input seen from
 the core, which the unloaded step leaves out. At 20000 e the model is within 1%
-of the transistors, 0.2 to 0.6% high and 0.9% low at ss_1v62_70C_rchigh, where
-the preamplifier compresses the most.
+of the transistors, 0.03 to 0.54% high and 1.03% low at ss_1v62_70C_rchigh,
+where the preamplifier compresses the most.
 
 Hit efficiency
 --------------
@@ -235,12 +233,12 @@ Figures of the model at tt
 
 At tt_1v80_27C the bench also runs 20 ms of noise with no events. It gives
 188 e fwhm, which is the ``.noise`` figure that scaled it, and with 200 pA of
-dark current nulled by an equal ``inull`` 236 e fwhm (the stretch row
+dark current nulled by an equal ``inull`` 237 e fwhm (the stretch row
 ``noise_dark``, at most 350). Hit efficiency at 700 e is 99.95%, 1999 of 2000
-pulses (the stretch row ``efficiency_700e``, at least 99%), with 613 stray
-hits in 0.2 s, 3.1 kHz. The rising trip is 11.8 mV above the baseline, about
-3.4 rms of the noise with the dark current. (Same run as the table, commit
-ec5c73b.)
+pulses (the stretch row ``efficiency_700e``, at least 99%), with 388 stray
+hits in 0.2 s, 1.9 kHz. The rising trip is 12.3 mV above the baseline, about
+3.5 rms of the noise with the dark current. (Same run as the table, commit
+48fe993.)
 
 The pulses are 100 us apart, 1.1 pA of mean signal current. The reset loop
 holds ``pre_out`` within 50 mV of ``vref`` only up to about 6 pA of net input

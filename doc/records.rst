@@ -10,8 +10,10 @@ record is a make target outside CI. It writes a CSV and a PNG into doc/, both
 naming the commit that made them, and a point that fails to simulate stays in
 the CSV as failed. Every transistor figure below is from the extracted core
 with the other blocks on their schematics. The noise and BGO records were made
-on commit eb207cc, before the model was merged; the merge changed no cell and,
-of the decks that they use, only the order in which the noise bench prints.
+on commit eb207cc, before the model was merged, and were not made again after
+the comparator's repair and the move of the input device to ``vdd_in``. The
+sign-off's noise row at tt reads the same 188.4 e fwhm on commit 48fe993 as
+it did then.
 
 Noise against detector capacitance
 ----------------------------------
@@ -19,7 +21,7 @@ Noise against detector capacitance
 ``make noise-cdet`` runs the noise bench at tt_1v80_27C with 0, 1, 3, 5 and
 10 pF on ``in`` and no dark current. As in the sign-off row, the noise is an
 estimate from ``.noise`` at ``out_sh`` over the gain of a transient in the same
-run, so each point carries its own gain. We fit a straight line in the form of
+run, so each point carries its own gain. A straight line is fitted in the form of
 Table 1 of the reference design (A 16-Channel Charge Sensitive Amplifier IC
 for a PIN Photodiode Array Based PET Detector Module, section 4), noise in e
 fwhm against capacitance in pF:
@@ -69,9 +71,9 @@ of every point.
      - 456.1
 
 From ``make noise-cdet`` on commit eb207cc (doc/noise_cdet.csv). The reference
-gives 173 + 13 C at 1 us, where its C includes 0.9 pF of board trace. Our
-intercept is lower and our slope about three times steeper, so the channel is
-quieter up to about 4 pF and noisier beyond. At the 3 pF of our photodiode it
+gives 173 + 13 C at 1 us, where its C includes 0.9 pF of board trace. The
+channel's intercept is lower and its slope about three times steeper, so the channel is
+quieter up to about 4 pF and noisier beyond. At the 3 pF of its photodiode it
 reads 188 e against the reference's 212 e. The steeper slope goes with the
 input branch, about 180 uA here against about 1 mA in the reference.
 
@@ -139,8 +141,8 @@ row runs it at 1000 e.
 
 The model's integral non-linearity is the largest deviation of a model point
 from the least-squares line through all 41 model points of its corner, in
-percent of the model's peak at 20000 e. It is 0.53% at tt_1v80_27C, 1.80% at
-ss_1v62_0C and 0.92% at ff_1v98_70C, each at 20000 e.
+percent of the model's peak at 20000 e. It is 0.59% at tt_1v80_27C, 1.81% at
+ss_1v62_0C and 1.02% at ff_1v98_70C, each at 20000 e.
 
 .. list-table::
    :header-rows: 1
@@ -151,31 +153,32 @@ ss_1v62_0C and 0.92% at ff_1v98_70C, each at 20000 e.
      - Transistors per 1000 e at 1000 / 7000 / 20000 e (mV)
      - Transistors at 20000 e from the model's line (%)
    * - tt_1v80_27C
-     - 0.53
-     - 35.06 / 34.93 / 34.34
-     - 34.87 / 34.77 / 34.23
-     - -0.86
+     - 0.59
+     - 34.77 / 34.72 / 34.09
+     - 34.60 / 34.57 / 33.99
+     - -0.85
    * - ss_1v62_0C
-     - 1.80
-     - 31.13 / 30.79 / 29.13
-     - 31.02 / 30.77 / 29.08
-     - -1.98
+     - 1.81
+     - 30.89 / 30.64 / 28.98
+     - 30.79 / 30.62 / 28.94
+     - -1.96
    * - ff_1v98_70C
-     - 0.92
-     - 38.83 / 38.58 / 37.50
-     - 38.44 / 38.27 / 37.43
-     - -1.12
+     - 1.02
+     - 38.45 / 38.29 / 37.13
+     - 38.10 / 38.01 / 37.12
+     - -1.05
 
-From ``make linearity`` on commit ec5c73b (doc/linearity.csv). The model takes
-its large-signal curve from the shaper driven by the preamplifier's own step at
-each charge (doc/model.rst), so the compression of both blocks is in it. At
-1000 e the model lies 0.35% to 1.0% above the transistors, as in the row
-``model_agreement``, and at 20000 e 0.2% to 0.34% above, as in
+From ``make linearity`` on commit 48fe993, with the threshold bench as it is
+on commit 6ca9670 (doc/linearity.csv). The model takes its large-signal
+curve from the shaper driven by the preamplifier's own step at each charge
+(doc/model.rst), so the compression of both blocks is in it. At 1000 e the
+model lies 0.33% to 0.93% above the transistors, as in the row
+``model_agreement``, and at 20000 e 0.03% to 0.27% above, as in
 ``model_agreement_20ke``. From 1000 to 20000 e the peak per 1000 e falls by
-1.8% at tt, 6.3% at ss_1v62_0C and 2.6% at ff_1v98_70C for the transistors, and
-by 2.1%, 6.4% and 3.4% for the model. Most of the loss is the shaper's, which
+1.7% at tt, 6.0% at ss_1v62_0C and 2.6% at ff_1v98_70C for the transistors, and
+by 2.0%, 6.2% and 3.5% for the model. Most of the loss is the shaper's, which
 is worst at ss_1v62_0C, the corner of the lowest supply. At ff_1v98_70C the
-model's fall is 0.8 points larger only because it reads 1.0% high at 1000 e.
+model's fall is 0.9 points larger only because it reads 0.93% high at 1000 e.
 
 .. image:: linearity.png
 
@@ -198,30 +201,31 @@ at zero charge, and both thresholds come from the same model bench run.
    * - Figure
      - Value
    * - 50% point, model with noise
-     - 227.7 e
+     - 246.5 e
    * - Width of the S-curve (rms)
-     - 97.9 e
+     - 98.8 e
    * - Threshold of the model without noise
-     - 337.9 e
+     - 353.5 e
    * - Threshold of the transistors (threshold search, nominal sample)
-     - 337.9 e
+     - 353.5 e
    * - Efficiency at 400 e and at 700 e
-     - 96.35% and 99.95% (1999 of 2000)
+     - 94.75% and 99.95% (1999 of 2000)
    * - Stray hits at zero charge
-     - 920 in 200 ms, 4.6 kHz (95% upper bound 4.85 kHz)
+     - 577 in 200 ms, 2.9 kHz (95% upper bound 3.09 kHz)
 
-From ``make efficiency`` on commit a6aeb37 (doc/efficiency.csv). The model's
+From ``make efficiency`` on commit 48fe993, with the threshold bench as it is
+on commit 6ca9670 (doc/efficiency.csv). The model's
 rising trip is set where the noiseless model fires at the charge of the
 channel's own threshold search, so the two thresholds agree. (The search
 resolves about 4 e, and ``vth`` is set for 350 e.) The width agrees with the
-model's noise with 200 pA of dark current, 100 e rms. The 50% point lies 110 e,
+model's noise with 200 pA of dark current, 100 e rms. The 50% point lies 107 e,
 about one rms of the noise, below the threshold. A pulse is detected if ``hit``
 rises anywhere near its peak, where the noise has several independent chances
 to lift it over the trip, so half the pulses are caught well below it. The
-trip sits 3.4 rms of the noise above the baseline, which gives the 4.6 kHz of
-stray hits with no charge. These set the floor of 1.8% at zero charge (a stray
-hit within 3 us of a pulse) and keep the efficiency between 99.75% and 100%
-from 550 e up (a pulse that arrives while ``hit`` is still high from a stray
+trip sits 12.3 mV, 3.5 rms of the noise, above the baseline, which gives the
+2.9 kHz of stray hits with no charge. These set the floor of 1.35% at zero
+charge (a stray hit within 3 us of a pulse) and keep the efficiency between
+99.8% and 100% from 550 e up (a pulse that arrives while ``hit`` is still high from a stray
 hit is missed). The record's 700 e point is the run of the row
 ``efficiency_700e``, and ``tools/curves.py`` fails the record if the two differ.
 
