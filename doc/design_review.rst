@@ -477,8 +477,9 @@ the table.
      - The reset pair's n-well on vdd couples a vdd step into ``in`` through
        its drain junction: 1 to 2 fF is 60 to 120 e per 10 mV.
      - costs supply rejection
-     - Not changed: 10 mV on vdd moves ``pre_out`` by @PREVDD@ and ``out_sh``
-       by @SHVDD@, with no hit at any corner, against the 350 e threshold.
+     - Not changed: 10 mV on vdd moves ``pre_out`` by 2.1 to 2.6 mV
+       (270 to 300 e) and ``out_sh``
+       by 3.1 mV at most, with no hit at any corner, against the 350 e threshold.
        Moving the pair's well to ``vdd_in`` is left for the redrawing of the
        blocks.
      - Row ``supply_rejection``; the supply record.
