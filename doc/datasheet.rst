@@ -38,7 +38,8 @@ falling trip point, about 5.3 mV lower.
 The core (preamplifier, reset loop, Cf and the test capacitor) is drawn by
 layout/core.py with ``vdd_in`` as a pin of its own. It covers 55300 um² and
 passes DRC in Magic and KLayout and LVS in netgen (``signoff run
-signoff/core.toml``, SIGNOFF PASS on commit 3a8a009). Every figure of the
+signoff/core.toml``, SIGNOFF PASS on commit 3a8a009 and in ``.ci/run`` on
+commit 0b1dba8). Every figure of the
 channel is simulated on
 the core's extracted netlist, with the nulling sink, shaper and comparator on
 their schematics with estimated wire loads.
@@ -170,12 +171,15 @@ The table is made by ``make datasheet`` (tools/datasheet.py) from the
 spec/values.csv of ``signoff run signoff/channel.toml``, the limits of
 signoff/channel.limits.toml and signoff/channel.toml, and signoff/pending. Its
 first line names the run and the commit. The copy committed here comes from
-``.ci/run`` in a clean clone of commit @CIC@, whose ``signoff run`` of both
-configurations gave @VERDICT@.
+``.ci/run`` in a clean clone of commit 0b1dba8, whose ``signoff run`` of both
+configurations gave SIGNOFF PASS.
 
 .. include:: datasheet_table.rst
 
-@SAMERUN@
+The same run gives 34.60 mV/ke, 1.022 us, 188.4 e fwhm, 0.401 mW and a threshold
+dispersion of 40.0 e sigma at tt. The threshold averages 347.5 e over the 30
+samples of that run, and the nominal sample fires at 353.5 e, one step of the
+search above 350 e.
 
 Pulses
 ~~~~~~

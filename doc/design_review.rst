@@ -404,7 +404,8 @@ the table.
      - CI past its limit
      - One transient a sample (700 e, then 7000 e) gives the release and the
        retrigger figures; the supply rows are one transient a corner.
-     - The time of ``.ci/run`` in the README (@CITIME@).
+     - The time of ``.ci/run`` in the README (25 min 51 s on commit 0b1dba8, eight
+       cores).
    * - 38
      - In a transient under mismatch at ff_1v98_70C, 3 of 30 samples stopped at
        the 1 mV start check.

@@ -46,17 +46,14 @@ channel's rows run on its extracted netlist.
 
 ## Results
 
-From `signoff run signoff/channel.toml --only spec -j 8` on commit 48fe993
-(signoff 1.6c): the core extracted by Magic (capacitance only), the nulling
-sink, shaper and comparator on their schematics with estimated wire loads, at
-the five corners of the sign-off (the three locked ones, ff_1v98_0C_rclow and
-ss_1v62_70C_rchigh). In that run one sample of the threshold search hung and
-timed out; the threshold bench was then changed (doc/failures.rst) and its row
-is from `signoff sim signoff/channel.toml threshold --corner tt_1v80_27C` on
-commit 6ca9670, whose 30 samples average 347.5 e. signoff calls every figure
-"met on the schematic" while any block is a schematic. The verdict of the whole
-run, with the planted faults, is that of `.ci/run` below. doc/datasheet.rst has
-the figures at every corner, and doc/corners.rst the records.
+From `signoff run signoff/channel.toml` in `.ci/run` on a clean clone of commit
+0b1dba8 (signoff 1.6c), whose verdict is SIGNOFF PASS: the core extracted by
+Magic (capacitance only), the nulling sink, shaper and comparator on their
+schematics with estimated wire loads, at the five corners of the sign-off (the
+three locked ones, ff_1v98_0C_rclow and ss_1v62_70C_rchigh). The 30 samples of
+the threshold search average 347.5 e. signoff calls every figure "met on the
+schematic" while any block is a schematic. doc/datasheet.rst has the figures at
+every corner, and doc/corners.rst the records.
 
 | Row | Limit | Worst over the corners | Where | tt_1v80_27C |
 |---|---|---|---|---|
@@ -66,7 +63,7 @@ the figures at every corner, and doc/corners.rst the records.
 | Peaking time | 0.75 to 1.3 us | 0.807 to 1.291 | ff_1v98_0C_rclow; ss_1v62_70C_rchigh | 1.022 |
 | Noise, 3 pF, no dark current (estimate from .noise) | at most 280 e fwhm | 213.5 | ff_1v98_70C | 188.4 |
 | Preamplifier output from vref, 0 to 1 nA nulled | at most 50 mV | 11.08 | ff_1v98_70C ileak=1n | 3.76 to 7.49 |
-| Threshold dispersion, 30 mismatch samples (commit 6ca9670) | at most 100 e sigma | 40.0 | tt_1v80_27C | 40.0 |
+| Threshold dispersion, 30 mismatch samples | at most 100 e sigma | 40.0 | tt_1v80_27C | 40.0 |
 | Residual 10 us after 7000 e | at most 2% | 0.74 | ff_1v98_70C | 0.62 |
 | Hits for one 7000 e pulse, with 2.9 mV rms on vth | exactly 1 | 1 | all | 1 |
 | Channel power, both supplies | at most 0.55 mW | 0.401 | tt_1v80_27C | 0.401 |
@@ -104,12 +101,18 @@ prints each amplifier's open-loop gain at 10 Hz: about 97 dB for the
 preamplifier and 70 dB for the shaper, and the regulated cascode's loop gain of
 about 52 dB.
 
-The core alone (`signoff run signoff/core.toml`, SIGNOFF PASS on commit
-f85ac87, the core redrawn with `vdd_in`) passes DRC in Magic and KLayout and
+The core alone (`signoff run signoff/core.toml`, redrawn with `vdd_in`, SIGNOFF
+PASS on commit f85ac87 and in the `.ci/run` below) passes DRC in Magic and KLayout and
 LVS in netgen. Its own row, the preamplifier's step per 1000 e on the extracted
 core loaded by the shaper's R_i and Cs2, must lie within 6.9 to 9.9 mV/ke; it
-reads 8.16 at tt_1v80_27C, 7.09 at ss_1v62_0C and 9.42 at ff_1v98_70C in that
-run. @CI@
+reads 8.16 at tt_1v80_27C, 7.09 at ss_1v62_0C and 9.42 at ff_1v98_70C on
+commit f85ac87. `.ci/run` on a clean clone of commit 0b1dba8,
+with both configurations and an empty HOME, took 25 min 51 s of wall time on
+eight cores: 1011 s for the channel's rows and 494 s for its three planted
+faults, the rest the tests, the layout and the core. Of the channel's rows, by
+the sum of their runs' times (from the run folders' file times), the release
+bench takes about 46 min of one core (90 samples), the threshold search about
+38 min (30 samples) and the model bench about 15 min (5 corners).
 
 ### Noise
 
