@@ -58,13 +58,16 @@ let n = length(time)
 let next_time = time[1,n-1]
 let lost_pin = v(lost_n)[0]
 let ready = time ge 0.9
-let gone = (time ge 1.9) * (time le 2)
 let after = time ge 2
 
-* state just before the pin returns; the supply current is the sum of both pins
-let i_total = i(vsupply) + i(vsupply_in)
-let supply_ua = -mean(i_total * gone) / mean(gone) * 1e6
-let normal_ua = -mean(i_total * (time ge 0.9) * (time le 1)) / mean((time ge 0.9) * (time le 1)) * 1e6
+* state just before the pin returns; the supply current is the sum of both pins,
+* averaged over time as the power bench does
+meas tran idd_gone avg i(vsupply) from=1.9 to=2
+meas tran iin_gone avg i(vsupply_in) from=1.9 to=2
+meas tran idd_normal avg i(vsupply) from=0.9 to=1
+meas tran iin_normal avg i(vsupply_in) from=0.9 to=1
+let supply_ua = -(idd_gone + iin_gone) * 1e6
+let normal_ua = -(idd_normal + iin_normal) * 1e6
 meas tran pre_lost find v(xchan.pre_out) at=2
 meas tran sh_lost find v(out_sh) at=2
 let high = v(hit) gt (v(vdd)[n-1] / 2)
