@@ -25,10 +25,10 @@ vtest     test 0 0
 ibias_pre vdd ibias_pre {ibias_pre_i}
 irst      vdd irst {irst_i}
 
-* shaper input: its R_i, and its Cs2 of 12.5 units of 9.79 um as one plate of the
+* shaper input: its R_i, and its Cs2 of 12.5 units of 9.525 um as one plate of the
 * same area, to ground
 xri  pre_out ri_mid 0 sky130_fd_pr__res_high_po W=0.35 L=243
-xcs2 ri_mid 0 sky130_fd_pr__cap_mim_m3_1 W=34.61 L=34.61
+xcs2 ri_mid 0 sky130_fd_pr__cap_mim_m3_1 W=33.68 L=33.68
 
 * 1000 e through a bench capacitor of 20 fF, 20 ns edge behind 50 ohm
 vpulse pulse_s 0 PWL(0 0 6u 0 6.02u {qe*1.602177e-19/20f})

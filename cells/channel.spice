@@ -14,6 +14,7 @@ xcmp  vdd vss out_sh vth hit ibias_cmp comparator
 cw_in      in      vss 10f
 cw_pre_out pre_out vss 10f
 cw_out_sh  out_sh  vss 20f
+cw_out_sh_cmp out_sh vss 40f $ allowance for the comparator's trim DAC and its drawn cross-quad wiring
 
 .ends channel_open
 

@@ -39,24 +39,29 @@ XM4 casp vbpf vdd vdd sky130_fd_pr__pfet_01v8 W=92 L=2 nf=23 ad=13.92 as=13.92 p
 * R_i is small, so the preamplifier's output resistance in series with it
 * (about 68 kOhm, which follows neither passive corner) is near a quarter of
 * tau_i and narrows the peaking time's spread.
+* The unit is sized with the comparator and the allowance for its trim and wiring
+* on out_sh in place, so that both ends of the peaking window keep about 4% over
+* the corners. The amplifier's own pole on out_sh (2 pF of sampling load) does
+* not scale with the unit, so the peaking moves by about three quarters of the
+* unit's change in capacitance.
 XRI pre_out mid vss sky130_fd_pr__res_high_po W=0.35 L=243
-XCS1 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79 $ unit, peaking time 0.99 us at tt, centred over the corners
-XCS2 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
-XCS3 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
-XCS4 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
-XCS5 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
-XCS6 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
-XCS7 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
-XCS8 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
-XCS9 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
-XCS10 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
-XCS11 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
-XCS12 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
-XCS13 mid half sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79 $ series pair, the half unit of 12.5
-XCS14 half sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79
+XCS1 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.525 L=9.525 $ unit of 188 fF, centres the peaking with the comparator on out_sh
+XCS2 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.525 L=9.525
+XCS3 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.525 L=9.525
+XCS4 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.525 L=9.525
+XCS5 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.525 L=9.525
+XCS6 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.525 L=9.525
+XCS7 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.525 L=9.525
+XCS8 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.525 L=9.525
+XCS9 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.525 L=9.525
+XCS10 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.525 L=9.525
+XCS11 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.525 L=9.525
+XCS12 mid sum sky130_fd_pr__cap_mim_m3_1 W=9.525 L=9.525
+XCS13 mid half sky130_fd_pr__cap_mim_m3_1 W=9.525 L=9.525 $ series pair, the half unit of 12.5
+XCS14 half sum sky130_fd_pr__cap_mim_m3_1 W=9.525 L=9.525
 
 * feedback capacitor
-XCF1 fb sum sky130_fd_pr__cap_mim_m3_1 W=9.79 L=9.79 $ one unit
+XCF1 fb sum sky130_fd_pr__cap_mim_m3_1 W=9.525 L=9.525 $ one unit
 
 * Gf transconductor
 * A degenerated PMOS pair sees (out_sh - vref_sh)/3.8 from a divider that draws
