@@ -129,7 +129,7 @@ bandgap and a bias DAC. The testbenches apply them as follows.
    * - vref_sh
      - 0.5 V through 10 kOhm
    * - vth
-     - 0.5074 V through 10 kOhm, a rising threshold of 350 e at tt
+     - 0.50755 V through 10 kOhm, a rising threshold of 350 e at tt
    * - ibias_pre
      - 10 uA
    * - irst

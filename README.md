@@ -180,7 +180,7 @@ logic bench and no place-and-route flow.
 | test | analog in | steps behind 50 ohm | on-chip 20 fF test capacitor |
 | vref | analog in | 0.9 V through 10 kOhm | preamplifier baseline |
 | vref_sh | analog in | 0.5 V through 10 kOhm | shaper baseline |
-| vth | analog in | 0.5074 V through 10 kOhm | threshold, 350 e at the rising trip |
+| vth | analog in | 0.50755 V through 10 kOhm | threshold, 350 e at the rising trip |
 | ibias_pre | current in | 10 uA from vdd | preamplifier bias |
 | irst | current in | 1 nA from vdd | sets the reset decay |
 | inull | current in | equal to the dark current, 0 to 1 nA | nulling sink |
