@@ -26,17 +26,23 @@ rvth        vth_s vth 10k
 ibias_sh    vdd ibias_sh {ibias_sh_i}
 ibias_cmp   vdd ibias_cmp {ibias_cmp_i}
 
+* latch at rest with hit low, the values of benches/latch.spice under this
+* deck's instance names
 .nodeset v(out_sh)=0.5 v(hit)=0
 .nodeset v(xsh.sum)=0.57 v(xsh.hold)=0.39 v(xsh.hd)=0.2
-.nodeset v(xcmp.left)=0.89 v(xcmp.right)=0.18 v(xcmp.stage2)=1.8
+.nodeset v(xcmp.left)=0.73 v(xcmp.right)=0.13 v(xcmp.stage2)=1.8
 
-.save v(out_sh) v(pre_out) v(vref) v(vref_sh)
+.save v(out_sh) v(pre_out) v(vref) v(vref_sh) v(hit) v(vdd)
 
 .control
 set pre = pre_out
 set reltol = 1e-5
 set trtol = 700
 source benches/solve.ctl
+if v(hit) gt v(vdd) / 2
+  echo "hit is high at rest"
+  quit 1
+end
 let rest = v(out_sh)
 set rest_v = "$&rest"
 echo "baseline_v = $&rest"
