@@ -496,3 +496,108 @@ Cases that the reviewer worked through and found sound: the nulling sink on
 vss, the reset loop's tail mirror (about 13 e for a 10 mV step), the baseline
 holder, the comparator's trip, which sees vdd only through its own supply, and
 the 0.18 mV that 1 ohm drops at 180 uA.
+
+Review after the repairs
+------------------------
+
+Main at 96d470d was run from a fresh clone with an empty HOME (SIGNOFF PASS on
+both configurations), the crossings and the retriggers were run beyond CI, and
+the repaired netlists, decks and documents were read. The plan for the next
+repairs was then read by one reviewer who had only the specification and the
+plan. Findings 49, 50 and 53 come from the runs and the reading, 55 to 58 from
+the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 49
+     - The peaking time reads 1.2913 us at ss_1v62_70C_rchigh and 1.2971 us at
+       the crossing ff_1v98_70C_rchigh against 1.3 us, and 0.807 us at
+       ff_1v98_0C_rclow against 0.75 us; the gain reads 30.33 mV/ke at
+       ff_1v98_70C_rchigh against 29.75. The repaired comparator's larger pair
+       adds about 0.15 to 0.2 pF on ``out_sh`` and feeds part of the latch's
+       swing back through its gate-drain overlap, and ``make crossings`` was
+       not run again after it.
+     - a specification row within 0.2% of its limit at a crossing
+     - The shaper's time constants are about 3.5% lower, centred with an
+       allowance on ``out_sh`` for the trim DAC and the drawn comparator, so
+       that the peaking time keeps 3% of its window at both ends at all eight
+       corners.
+     - Rows ``peaking`` and ``gain`` at the five corners; ``make crossings``
+       at all eight (doc/corners_table.rst).
+   * - 50
+     - The release bench took its noise on ``vth`` from ``.noise`` with no dark
+       current, while the channel runs with 200 pA, about 1.26 times the rms.
+       It counted rises only after the second pulse, so a ``hit`` stuck high
+       after 7000 e read as one hit, and chatter on the 700 e pulse only
+       lengthened the release time.
+     - a row too weak for its claim
+     - The noise comes from ``.noise`` with 200 pA of dark current and its shot
+       noise. The 700 e pulse must give exactly one rise and ``hit`` must be
+       low at the end, and a retrigger is a rise after ``hit`` falls and
+       before ``out_sh`` is back within 2 mV of its baseline.
+     - Rows ``release`` and ``retrigger_mismatch`` (30 samples at tt and the
+       two fast corners).
+   * - 53
+     - The README and the datasheet gave ``vth`` as 0.5074 V, from the
+       comparator's W=240 pair, where the benches apply 0.50755 V. The shaper's
+       step bench kept the latch node sets from before the comparator's repair,
+       the bias-loss record's supply column came from the earlier mean over
+       time points, and the model's threshold column equals the transistors'
+       by construction.
+     - documents misstate the runs
+     - Each corrected from a run: ``vth`` from benches/values.spice, the node
+       sets from benches/latch.spice with the model bench run again at tt, the
+       bias-loss record run again, and the model's threshold stated as set
+       from the channel's own search.
+     - The README and the datasheet's bench values; doc/model.rst, "Threshold"
+       and "Fitting the shaper"; doc/corners.rst, "A bias pin at zero".
+   * - 55
+     - Ten 7000 e pulses 20 us apart carry 56 pA of mean current, ten times what
+       the reset loop removes, so ``pre_out`` walks towards its rail and each
+       pulse's undershoot (about 3.3 mV at ``out_sh``) shields the next.
+       Independent pulses need about 0.5 ms each, hundreds of CPU-minutes a
+       corner.
+     - a row that reads optimistic, or runs past the CPU budget
+     - One pulse a sample on the transistors. Long pulse counts are left to the
+       model.
+     - Row ``retrigger_mismatch``, one 7000 e pulse in each sample.
+   * - 56
+     - With 200 pA the rising trip is 3.4 to 3.9 sigma of the noise above the
+       baseline, so stray hits at rest fall inside any window after a pulse.
+       Counting every rise as a retrigger fails a perfect comparator and pushes
+       towards a higher threshold.
+     - a row that fails by construction
+     - A rise counts as a retrigger only while ``out_sh`` is still on the
+       pulse's tail, more than 2 mV above its baseline after ``hit`` falls.
+       Stray hits at rest are printed apart.
+     - Rows ``release`` and ``retrigger_mismatch``.
+   * - 57
+     - ``vth`` is fixed for 350 e (the rising trip about 12.1 mV above the
+       rest) and the falling trip must stay 4 sigma of offset (about 5.6 mV)
+       above the rest, so the static hysteresis cannot grow past about 6.5 mV.
+       In weak inversion it also follows n·U_T with temperature, not the
+       process corner.
+     - a fix that would fight the release row
+     - The comparator changes only if the new count shows retriggers, and then
+       by a hysteresis held larger for a few microseconds after ``hit``
+       falls, with the falling trip left where it is.
+     - Rows ``release`` and ``retrigger_mismatch``.
+   * - 58
+     - Centring the peaking time leaves about 48 ns at the top of its window
+       (about 160 fF on ``out_sh``), and the comparator will change again
+       (trim DAC, drawn cross-quads and wiring), at a crossing that CI does
+       not run, as it did with the larger pair.
+     - the peaking row at a crossing again
+     - The centring keeps an allowance on ``out_sh`` for those loads
+       (finding 49). Any change to the netlist of the shaper or the comparator
+       reruns ``make crossings`` and regenerates doc/corners_table.rst before
+       it lands (README, "Running it").
+     - Rows ``peaking`` and ``gain``; ``make crossings``
+       (doc/corners_table.rst).

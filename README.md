@@ -161,7 +161,8 @@ charge drives it, and the rising trip is set where the model fires at the
 charge that the channel's threshold search finds in the same run. It writes the
 parameters into its run folder and compares the model's shaped peak at 1000 e
 and at 20000 e with the channel's transients of the same run (rows
-model_agreement and model_agreement_20ke), and prints the two thresholds.
+model_agreement and model_agreement_20ke), and prints the two thresholds,
+which agree by construction because the rising trip is set from the search.
 doc/model.rst gives its equations and the agreement at the five corners, and
 doc/records.rst the curves made with it. Hit efficiency has one definition,
 `efficiency` in model/channel_model.py, which the stretch row and the record
@@ -200,7 +201,7 @@ per channel in a real system. The benches run with `inull` equal to `ileak`.
 | cells/ | one SPICE subcircuit a block; `core.spice`, the drawn leaf (preamplifier, reset loop, Cf and test capacitor); `channel.spice`, the top level |
 | layout/ | `core.py`, the klayout.db script that draws the core |
 | model/ | `channel.sv`, the real-number model of the channel, and `channel_tb.sv`, its testbench; `characterise.py`, the command of the `model` bench; `channel_model.py`, its fits, build and runs (doc/model.rst) |
-| benches/ | ngspice decks, one a bench; `fixture.spice` and `values.spice`, the channel's surroundings; `latch.spice`, the latch's node sets, which every channel deck but the release bench includes; `start.spice` and the control scripts `solve.ctl`, `hold.ctl` and `started.ctl`, which every deck shares for its operating point; `saturated.py`, which finds the core's fingers in an extracted netlist for the headroom bench |
+| benches/ | ngspice decks, one a bench; `fixture.spice` and `values.spice`, the channel's surroundings; `latch.spice`, the latch's node sets, which every channel deck but the release and threshold benches includes; `start.spice` and the control scripts `solve.ctl`, `hold.ctl` and `started.ctl`, which every deck shares for its operating point; `saturated.py`, which finds the core's fingers in an extracted netlist for the headroom bench |
 | signoff/ | the sign-off configurations of the channel and of the core, the locked limits, the pending list, and `records/`, the crossings and records outside CI |
 | tools/ | `printed.py`, the one parser of the `name = number` lines that benches print; `records.py`, the summaries of `make crossings` and `make records`; `curves.py`, the fits, counts and tables of doc/records.rst; `datasheet.py`, the datasheet's figure table |
 | tests/ | the netlist rule checker and the tests of the scripts, their cases, and the planted faults |
@@ -230,6 +231,14 @@ failure is listed in `signoff/pending`.
 
 `make crossings` takes about nine minutes of wall time on eight cores.
 
+Both the shaper and the comparator load `out_sh`, so a change to either
+netlist (cells/shaper.spice, cells/comparator.spice) moves the peaking time and
+the gain at every corner, including the three crossings that CI does not run.
+Before such a change lands, rerun `make crossings` and commit the regenerated
+doc/corners_table.rst with it. The comparator's larger input pair once
+brought the peaking time at such a crossing to within 3 ns of its limit, and
+no row of CI showed it (finding 49 of the design review).
+
 ## Simulation notes
 
 Every deck sets `gmin=1e-15`, one thread, a tight `vntol`, `rshunt` of 1e15 ohm
@@ -246,6 +255,8 @@ hold and read only its ports and the two filtered bias gates, `load_gate` and
 `shift_gate`, which are labelled in its layout, so both views name them alike
 and every deck runs on the schematic (`signoff sim --schematic`) as well as on
 the extracted core. The release bench sets no node on the comparator's latch,
-so that `hit` starts from the state that the operating point finds.
+so that `hit` starts from the state that the operating point finds, and neither
+does the threshold search, after one mismatch sample with them hung in the
+transient solve of its operating point.
 ngspice's devices are silent in a transient, so the noise figure is an estimate
 from `.noise` at `out_sh` over the gain of a transient in the same deck.
