@@ -55,6 +55,18 @@ as rms residual over 9 us, so A is then set to give the measured peak of the
 first record exactly. The bench stops if the residual exceeds 3%, or if tau_i
 does not grow with the source resistance.
 
+The comparator on ``out_sh`` is part of the shaper's load, so the step bench
+starts its latch at rest with ``hit`` low, from the node sets of
+benches/latch.spice, and stops if ``hit`` is high at rest. Up to commit
+96d470d the bench kept the node sets of the comparator before its repair. At
+tt the latch comes to the same rest with the old node sets, the new ones or
+none (a scratch operating point of the bench), and ``signoff sim
+signoff/channel.toml model --corner tt_1v80_27C`` gives the same figures
+before the change (commit b872554, whose benches are those of 96d470d) and
+after it (commit b2ac696): tau_i 0.811 us, tau_d 0.866 us, A 11.00, and
+errors of 0.50% at 1000 e and 0.27% at 20000 e. The shaper's step responses
+of the two runs differ by at most 13 nV.
+
 Large-signal curve
 ------------------
 
@@ -81,11 +93,19 @@ The comparator needs some overdrive to flip on a shaped pulse of about 1 us,
 which a slow ramp does not show. The bench therefore runs the channel's own
 threshold search, ``benches/threshold.sp`` on the nominal sample with the
 channel's bench values, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``.
-The model's rising trip is then set to its baseline plus the model's
-noiseless peak at the charge that the search found, so the model fires at that
-charge. A bisection of 20 steps on the noiseless model, from 0 to 1000 e,
-checks it and prints ``model_threshold_e`` beside the transistors'
-``threshold_e`` and their difference ``threshold_error_pct``. The rising trip
+The model's rising trip is then set from that search. The bench writes the
+parameter file with the ramp's trip, builds the model and runs it without
+noise on one event of the charge that the search found. It sets the rising
+trip to the baseline plus that event's peak and writes the file again. The
+model raises ``hit`` when ``out_sh`` is above the trip, so it fires just above
+the search's charge. A bisection of 20 steps on the noiseless model, from 0
+to 1000 e, checks it and prints ``model_threshold_e`` beside the transistors'
+``threshold_e`` and their difference ``threshold_error_pct``. The two agree by
+construction, to the bisection's step of about 0.001 e, and the difference
+reads 0. This shows that the trip was written and read back, not that the
+model's comparator agrees with the transistors'. The model's threshold is
+the transistors' nominal threshold at that corner, and the two rows of
+agreement compare only the shaped peak. The rising trip
 lies 0.8 to 1.3 mV above the ramp's (``overdrive_mv``, table below). The
 falling trip stays the ramp's, so the model's hysteresis is the comparator's
 own plus that overdrive. The hysteresis deck includes ``benches/values.spice``,
@@ -170,7 +190,9 @@ From the model bench at the five corners in ``signoff run signoff/channel.toml
      - 1.03
 
 The same runs give each corner's threshold and the compression of each block
-at 20000 e, its peak per 1000 e against that at 1000 e:
+at 20000 e, its peak per 1000 e against that at 1000 e. The model's threshold
+repeats the transistors' by construction (see "Threshold" above), so that
+column is not an agreement:
 
 .. list-table::
    :header-rows: 1
