@@ -355,8 +355,9 @@ the table.
        steps, and the rising trip is set where the model fires at the charge
        that the channel's threshold search finds.
      - Rows ``model_agreement`` and ``model_agreement_20ke`` at every corner;
-       the model bench prints both thresholds; ``make linearity`` and ``make
-       efficiency`` (doc/model.rst, doc/records.rst).
+       the model bench prints both thresholds, which are equal by
+       construction (doc/model.rst, "Threshold"); ``make linearity`` and
+       ``make efficiency`` (doc/model.rst, doc/records.rst).
    * - 29
      - The planted fault ``reset_pair_swapped`` looked as if it were caught
        only where the operating point falls back to a transient.
