@@ -255,8 +255,8 @@ hold and read only its ports and the two filtered bias gates, `load_gate` and
 `shift_gate`, which are labelled in its layout, so both views name them alike
 and every deck runs on the schematic (`signoff sim --schematic`) as well as on
 the extracted core. The release bench sets no node on the comparator's latch,
-so that `hit` starts from the state that the operating point finds, and neither
-does the threshold search, after one mismatch sample with them hung in the
+so that `hit` starts from the state that the operating point finds. Neither
+does the threshold search, because with them one mismatch sample hung in the
 transient solve of its operating point.
 ngspice's devices are silent in a transient, so the noise figure is an estimate
 from `.noise` at `out_sh` over the gain of a transient in the same deck.
