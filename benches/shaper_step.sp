@@ -16,6 +16,7 @@ cw_pre_out pre_out 0 10f
 xsh  vdd 0 pre_out out_sh out_sh out_sh vref_sh ibias_sh shaper
 xcmp vdd 0 out_sh vth hit ibias_cmp comparator
 cw_out_sh out_sh 0 20f
+cw_out_sh_cmp out_sh 0 40f
 xsample   out_sh 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 chit      hit 0 10f
 
