@@ -118,6 +118,16 @@ Peaking below its window at the fastest crossing
    that the preamplifier's output resistance, which follows neither passive
    corner, is about a quarter of tau_i.
 
+Centring moved the peaking by three quarters of the unit's change
+   Cutting the MIM unit's capacitance by 3.5% (9.614 um) lowered the peaking
+   time by only 2.6%, to 1.2629 us at ff_1v98_70C_rchigh against 1.261 us, the
+   point 3% inside the limit (gain bench, ``signoff sim
+   signoff/records/channel.toml gain``, on a copy of 96d470d). The shaper
+   amplifier's own pole on ``out_sh`` (the 2 pF sampling load and the
+   comparator) does not scale with the unit. Fixed with a 9.525 um unit, 5.3%
+   less capacitance, which gives 1.2493 us there and 0.7796 us at
+   ff_1v98_0C_rclow with the 40 fF allowance on ``out_sh`` (commit 6d6fda6).
+
 Doubled Gf tails drove a mirror into triode
    Doubling the Gf tails with the mirrors unchanged put XG6 in triode (-117 mV
    at ss_1v62_70C_rchigh), peaking reached 1.65 us and ss_1v62_0C lost its
