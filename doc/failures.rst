@@ -383,6 +383,34 @@ Supply order read as a non-increasing time
    same lag runs; which part of the first form ngspice misread was not looked
    into.
 
+Railed samples with the dark current nulled one to one
+   With 200 pA of dark current and ``inull`` set to the same 200 pA, two of
+   the first two release samples at tt failed their operating point, one with
+   ``pre_out`` 78 mV off ``vref`` and one at a rail. The sink's own mismatch at
+   200 pA is several picoamperes, more than the reset loop carries. Reading
+   the sink's ratio at the untrimmed operating point did not help either,
+   because a railed sample pulls ``in`` down until the sink leaves
+   saturation (sample 5 read 2.46 nA). The release bench now reads the sink's
+   output at a first operating point with ``in`` held at its working level
+   and trims ``inull`` per sample, as each channel is trimmed on the chip.
+
+Shot-noise resistor on a 0.26 s pole
+   The dark current's shot noise was first a 258 MOhm resistor coupled to
+   ``in`` through 1 nF. It gave 2qI, but in the transient fallback of the
+   operating point its 0.26 s time constant sent solves to a rail (release
+   sample 14 at tt after four fallbacks, and the ``.noise`` solve of sample 27
+   read 1.13 mV). The resistor now sits alone across a zero-volt source whose
+   current a current-controlled source copies into ``in``, so it carries no DC
+   and loads no node. Alone it gives 6.41e-29 A^2/Hz at 0, 27 and 70 C, which
+   is 2qI for 200 pA.
+
+Stray hit read as chatter on the 700 e pulse
+   When the 700 e pulse's window first opened at its edge, release sample 4
+   at tt gave two rises and failed with 16 us: a stray rise at 6.09 us, with
+   ``out_sh`` only 1.4 mV above its rest and the threshold noise 4.1 mV low,
+   fell inside it. A pulse's window now opens when ``out_sh`` rises 2 mV above
+   its rest, as it closes.
+
 Drawn core
 ----------
 
