@@ -83,6 +83,18 @@ class CornerTable(unittest.TestCase):
         gain_status = lines.index("   * - Shaped peak gain")
         self.assertEqual(lines[gain_status + 4], "     - 1.2")
 
+    def test_a_sampled_row_lands_under_its_corner(self):
+        values = ("row,where,value,unit,netlist\n"
+                  "gain,tt_1v80_27C,34.6631,mV/ke,schematic\n"
+                  "gain,ss_1v62_0C,29.8764,mV/ke,schematic\n"
+                  'threshold_dispersion,"tt_1v80_27C, sigma of 30 samples",40.36,e,schematic\n')
+        text = records.corner_table(values, (CASES / "table.md").read_text(), "abc1234")
+        lines = text.splitlines()
+        header = lines[lines.index("   * - Row") + 2:lines.index("   * - gain")]
+        self.assertEqual(header, ["     - tt_1v80_27C", "     - ss_1v62_0C"])
+        spread = lines.index("   * - threshold_dispersion")
+        self.assertEqual(lines[spread + 2:spread + 4], ["     - 40.36", "     - "])
+
     def test_garbled_inputs_fail(self):
         good_values = (CASES / "values.csv").read_text()
         good_table = (CASES / "table.md").read_text()

@@ -102,7 +102,8 @@ def corner_table(values_text, table_text, commit):
     order, corners, cells, units = [], [], {}, {}
     for entry in rows:
         name = entry["row"]
-        corner = entry["where"].split()[0]
+        # a sampled row reads "tt_1v80_27C, sigma of 30 samples"
+        corner = entry["where"].replace(",", " ").split()[0]
         if name not in order:
             order.append(name)
         if corner not in corners:
