@@ -30,9 +30,10 @@ series noise            white Gaussian at the shaper input, scaled so that      
 parallel noise          shot noise of the dark current and of ``inull``, 2qI         the dark current given to the model
                         each, independent, into q
 comparator              ``hit`` rises above the rising trip and falls below the      rising: ``benches/threshold.sp``, the channel's
-                        falling trip                                                 search on the nominal sample; falling:
-                                                                                     ``benches/hysteresis.sp``, the comparator alone
-                                                                                     on a 0.04 mV/us ramp
+                        falling trip; while ``hit`` is low the rising trip is        search on the nominal sample; falling:
+                        raised by hold exp(-(t - t_fall) / tau_hold)                 ``benches/hysteresis.sp``, the comparator alone
+                                                                                     on a 0.04 mV/us ramp; hold and tau_hold: typed
+                                                                                     in from the comparator's own bench
 ======================  ==========================================================  ==============================================
 
 Each pole is updated with its exact response to an input held over the step,
@@ -114,6 +115,41 @@ so the comparator runs at the channel's ``vth`` and ``ibias_cmp``.
 The threshold search adds about 60 s of one core a corner and the 20000 e
 transient about 25 s, so the bench takes 4.5 min at tt against 2.8 min
 without them (wall times of ``signoff sim`` on this machine).
+
+Held hysteresis
+---------------
+
+After ``hit`` falls, the comparator holds its rising trip higher for a few
+microseconds and then lets it return to its static value, so that noise on
+the tail of a pulse does not raise ``hit`` again. The model follows this with
+a rising trip of
+
+::
+
+    trip_rise + hold exp(-(t - t_fall) / tau_hold)
+
+while ``hit`` is low, where t_fall is the step at which ``hit`` last fell. The
+falling trip is unchanged, because the extra applies only while ``hit`` is
+low. Before the first fall the extra is zero. The size hold (``trip_hold_v``)
+and the time constant tau_hold (``tau_hold_s``) are the comparator's
+held-hysteresis figures. They are typed in ``model/characterise.py``
+(``TRIP_HOLD_MV`` and ``TAU_HOLD_US``) from the comparator's own bench, and
+are written to the parameter file like the other parameters. Until that bench
+has its figures both stay at 0, and the model then gives exactly the figures
+it gave without the hold. The model stops on a negative or missing value of
+either, or on hold above zero with tau_hold at zero.
+
+A second pulse that arrives within a few tau_hold of a fall needs more charge
+to fire, which acts as a dead time after each hit. As an example, with the
+parameters of ``tests/test_model.py`` (hold of 10 mV, tau_hold of 1.5 us), a
+second pulse 0.5 us after the fall of a 1000 e pulse needs 450 e to fire,
+against 336 e without the hold (the first pulse's tail still lifts ``out_sh``)
+and 417 e once the hold has ended, 15 us after the fall. The threshold search
+runs one pulse on a fresh model, and the efficiency pulses are 100 us apart,
+so neither sees the hold. The tests check the rise against the equation step
+by step, the charge needed against the tail of the first pulse plus the scaled
+second pulse, and that a fall takes place at the same level with and without
+the hold.
 
 Agreement with the transistors
 ------------------------------

@@ -5,8 +5,10 @@
 // preamplifier and of the shaper. The shaper is the fitted pair of real poles,
 // A s tau_d / ((1 + s tau_d)(1 + s tau_i)), with tau_i taken through the
 // preamplifier's output resistance, and the comparator sets hit above its
-// rising trip and clears it below its falling trip. Every number comes from
-// the parameter file that the block simulations of one corner write.
+// rising trip and clears it below its falling trip. After each fall of hit the
+// rising trip is held higher by hold exp(-(t - t_fall) / tau_hold). Every
+// number comes from the parameter file that the block simulations of one
+// corner write.
 //
 // The model steps on the tick input, one STEP_S apart. Each pole is updated by
 // its exact response to an input held over the step, so a step input is exact
@@ -31,6 +33,7 @@ module channel_model #(
     // parameters of the corner
     real tau_r, tau_i, tau_d, shaper_gain;
     real baseline, trip_rise, trip_fall, noise_rms;
+    real hold, tau_hold;
     real curve_q[CURVE_MAX];
     real curve_v[CURVE_MAX];
     int  curve_points;
@@ -41,7 +44,8 @@ module channel_model #(
     real q_pre;          // charge held by the preamplifier, electrons
     real v_pre;          // fall at the shaper's input, volts
     real lag_i, lag_d;   // the two poles' outputs
-    real decay_r, decay_i, decay_d, pole_gain, noise_drive;
+    real extra;          // rise of the rising trip at the next step, volts
+    real decay_r, decay_i, decay_d, decay_hold, pole_gain, noise_drive;
 
     // fall at the shaper's input for a held charge, from the curve
     function automatic real preamp_fall(input real q);
@@ -82,6 +86,7 @@ module channel_model #(
         curve_v[0] = 0.0;
         tau_r = -1.0; tau_i = -1.0; tau_d = -1.0; shaper_gain = -1.0;
         baseline = -1.0; trip_rise = -1.0; trip_fall = -1.0; noise_rms = -1.0;
+        hold = -1.0; tau_hold = -1.0;
         while ($fgets(line, file) != 0) begin
             if (line.len() < 2 || line[0] == "#") continue;
             void'($sscanf(line, "%s", name));
@@ -104,14 +109,18 @@ module channel_model #(
                     "trip_rise_v": trip_rise = value;
                     "trip_fall_v": trip_fall = value;
                     "noise_rms_v": noise_rms = value;
+                    "trip_hold_v": hold = value;
+                    "tau_hold_s":  tau_hold = value;
                     default: ;
                 endcase
             end
         end
         $fclose(file);
         if (curve_points < 3 || tau_r <= 0.0 || tau_i <= 0.0 || tau_d <= 0.0 || shaper_gain <= 0.0
-            || baseline <= 0.0 || trip_rise <= 0.0 || trip_fall <= 0.0 || noise_rms < 0.0)
+            || baseline <= 0.0 || trip_rise <= 0.0 || trip_fall <= 0.0 || noise_rms < 0.0
+            || hold < 0.0 || tau_hold < 0.0)
             $fatal(1, "the parameter file %s lacks a parameter", path);
+        if (hold > 0.0 && tau_hold == 0.0) $fatal(1, "trip_hold_v is above zero with tau_hold_s at zero");
         if (tau_i == tau_d) $fatal(1, "tau_i equals tau_d; the two-pole form needs them apart");
     endtask
 
@@ -123,6 +132,7 @@ module channel_model #(
         decay_r = $exp(-STEP_S / tau_r);
         decay_i = $exp(-STEP_S / tau_i);
         decay_d = $exp(-STEP_S / tau_d);
+        decay_hold = tau_hold > 0.0 ? $exp(-STEP_S / tau_hold) : 0.0;
         pole_gain = shaper_gain * tau_d / (tau_d - tau_i);
 
         // output variance for unit white noise held over each step, summed
@@ -137,6 +147,7 @@ module channel_model #(
         v_pre = 0.0;
         lag_i = 0.0;
         lag_d = 0.0;
+        extra = 0.0;
         out_sh = baseline;
         hit = 1'b0;
     endtask
@@ -167,7 +178,16 @@ module channel_model #(
         out_sh <= shaped;
 
         // comparator
-        hit <= hit ? shaped > trip_fall : shaped > trip_rise;
+        // While hit is high the extra is kept at its value one step after a
+        // fall, so the first step with hit low compares against
+        // trip_rise + hold exp(-STEP_S / tau_hold).
+        if (hit) begin
+            hit <= shaped > trip_fall;
+            extra <= hold * decay_hold;
+        end else begin
+            hit <= shaped > trip_rise + extra;
+            extra <= extra * decay_hold;
+        end
     end
 
 endmodule

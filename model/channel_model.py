@@ -22,7 +22,7 @@ SOURCES = [ROOT / "model" / "channel.sv", ROOT / "model" / "channel_tb.sv"]
 ELECTRON = 1.602177e-19
 CURVE_CHARGES = [1000, 2000, 5000, 10000, 15000, 20000]
 NAMES = ["tau_r_s", "tau_i_s", "tau_d_s", "shaper_gain", "baseline_v",
-         "trip_rise_v", "trip_fall_v", "noise_rms_v"]
+         "trip_rise_v", "trip_fall_v", "trip_hold_v", "tau_hold_s", "noise_rms_v"]
 
 # Hit efficiency, one definition for the row efficiency_700e and the record
 EFFICIENCY_PULSES = 2000

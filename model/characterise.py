@@ -19,6 +19,13 @@ DARK = 200e-12
 LARGE_CHARGE = 20000
 BENCHES = model.ROOT / "benches"
 
+# Held hysteresis of the comparator (the rise of the rising trip at a fall of
+# hit, and its time constant), typed in from the comparator's own bench.
+# Not yet measured: both stay at 0, which holds no extra, until that bench
+# gives its figures.
+TRIP_HOLD_MV = 0.0
+TAU_HOLD_US = 0.0
+
 
 def shaper_step(header, netlist, folder, name, source, pre_rest, step_v):
     """Time and out_sh of the shaper alone for a falling step of STEP_V behind SOURCE ohm."""
@@ -73,6 +80,8 @@ def blocks(header, netlist, folder):
     log = model.run_spice(model.spice_deck(BENCHES / "hysteresis.sp", header, netlist), folder, "comparator")
     ramp_rise_v = model.figure(log, "rise_trip_v")
     values["trip_fall_v"] = model.figure(log, "fall_trip_v")
+    values["trip_hold_v"] = TRIP_HOLD_MV * 1e-3
+    values["tau_hold_s"] = TAU_HOLD_US * 1e-6
 
     # channel: 1000 e transient and .noise, 20000 e transient, threshold search
     log = model.run_spice(model.spice_deck(BENCHES / "noise.sp", header, netlist), folder, "channel")

@@ -17,6 +17,21 @@ import channel_model as model  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "model"
 
 
+def params_with(folder, name, **values):
+    """A copy of the test parameters with the named lines set to the given text, or left out when None."""
+    lines = []
+    for line in (CASES / "params.txt").read_text().splitlines():
+        key = line.split()[0] if line.split() else ""
+        if key in values:
+            if values[key] is not None:
+                lines.append(f"{key} {values[key]}")
+        else:
+            lines.append(line)
+    path = pathlib.Path(folder) / f"{name}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def step_runs(gain, tau_i, tau_d, sources, extra_per_ohm=2.5e-12, step_v=0.008):
     """Shaper step responses at each source resistance, tau_i moving with it."""
     time = np.arange(0.0, 14e-6, 7e-9)
@@ -218,6 +233,139 @@ class ChannelModel(unittest.TestCase):
         again = model.efficiency(self.binary, self.params, folder / "again", 1000.0, pulses=200)
         self.assertEqual(again, (detected, stray, seconds))
         self.assertEqual(model.efficiency_seed(700.0), 701)
+
+    # held rising trip, 10 mV decaying with 1.5 us, on a pulse of 1000 e at 20 us
+    HOLD_V = 0.010
+    TAU_HOLD_US = 1.5
+
+    def held(self, hold_v=HOLD_V, tau_us=TAU_HOLD_US):
+        name = f"held_{hold_v:g}_{tau_us:g}"
+        return params_with(self.folder.name, name, trip_hold_v=f"{hold_v:g}", tau_hold_s=f"{tau_us * 1e-6:g}")
+
+    def trace(self, params, events, name, stop_us):
+        """Hits, and the time and out_sh of every step, without noise."""
+        folder = pathlib.Path(self.folder.name) / name
+        _, hits, _ = model.simulate(self.binary, params, events, folder, noise=False, window_us=3.0,
+                                    stop_us=stop_us, trace_every=1)
+        rows = np.loadtxt(folder / "trace.txt")
+        return hits, rows[:, 0], rows[:, 1]
+
+    def first_fall(self):
+        hits, _, _ = self.trace(self.params, [(20.0, 1000.0)], "first", 30.0)
+        self.assertEqual(len(hits), 1)
+        return hits[0][1]
+
+    def rising_trip(self, time, fall_us, hold_v, tau_us):
+        values, _ = model.read_params(self.params)
+        return values["trip_rise_v"] + hold_v * np.exp(-(time - fall_us) / tau_us)
+
+    def test_held_trip_follows_its_equation(self):
+        fall = self.first_fall()
+        events = [(20.0, 1000.0), (fall + 0.5, 1000.0)]
+        plain, time, out_sh = self.trace(self.params, events, "plain", fall + 5.0)
+        held, _, held_out_sh = self.trace(self.held(), events, "held", fall + 5.0)
+        np.testing.assert_array_equal(held_out_sh, out_sh)
+        self.assertEqual(held[0], plain[0])
+
+        # hit rises at the first step after the fall where out_sh is above the held trip
+        def rise(hold_v, tau_us):
+            above = (time > fall) & (out_sh > self.rising_trip(time, fall, hold_v, tau_us))
+            return float(time[np.argmax(above)])
+        self.assertAlmostEqual(plain[1][0], rise(0.0, self.TAU_HOLD_US), places=6)
+        self.assertAlmostEqual(held[1][0], rise(self.HOLD_V, self.TAU_HOLD_US), places=6)
+        self.assertGreater(held[1][0], plain[1][0] + 0.1)
+
+        # a size or time constant twice or half as large, or of the other sign, moves the rise
+        for hold_v, tau_us in [(2, 1), (0.5, 1), (1, 2), (1, 0.5), (-1, 1)]:
+            wrong = rise(hold_v * self.HOLD_V, tau_us * self.TAU_HOLD_US)
+            self.assertGreaterEqual(abs(wrong - held[1][0]), 0.025, (hold_v, tau_us))
+
+    def test_falling_trip_unchanged(self):
+        values, _ = model.read_params(self.params)
+        fall = self.first_fall()
+        events = [(20.0, 1000.0), (fall + 0.5, 1000.0)]
+        plain, time, out_sh = self.trace(self.params, events, "plain_fall", fall + 8.0)
+        held, _, _ = self.trace(self.held(), events, "held_fall", fall + 8.0)
+        self.assertEqual(len(held), 2)
+        self.assertEqual([end for _, end in held], [end for _, end in plain])
+        for _, end in held:
+            step = int(np.argmin(np.abs(time - end)))
+            self.assertLessEqual(out_sh[step], values["trip_fall_v"])
+            self.assertGreater(out_sh[step - 1], values["trip_fall_v"])
+
+    def test_held_trip_needs_more_charge(self):
+        fall = self.first_fall()
+        folder = pathlib.Path(self.folder.name)
+
+        def charge_to_fire(params, arrival):
+            low, high = 0.0, 1000.0
+            for _ in range(16):
+                middle = (low + high) / 2
+                _, hits = model.run(self.binary, params, [(20.0, 1000.0), (arrival, middle)], folder / "second",
+                                    noise=False, window_us=3.0)
+                if any(arrival <= rise <= arrival + model.HIT_WINDOW_US for rise, _ in hits):
+                    high = middle
+                else:
+                    low = middle
+            return (low + high) / 2
+
+        # The model is linear with these parameters, so out_sh is the first
+        # pulse's tail plus the second pulse scaled from 1000 e, and the
+        # charge to fire is the least that lifts one step above the held trip.
+        def expected(arrival, hold_v):
+            stop = arrival + 3.5
+            _, time, tail = self.trace(self.params, [(20.0, 1000.0)], "tail", stop)
+            _, _, alone = self.trace(self.params, [(arrival, 1000.0)], "alone", stop)
+            values, _ = model.read_params(self.params)
+            per_charge = (alone - values["baseline_v"]) / 1000.0
+            window = (time >= arrival) & (time <= arrival + model.HIT_WINDOW_US) & (per_charge > 1e-9)
+            needed = (self.rising_trip(time, fall, hold_v, self.TAU_HOLD_US) - tail)[window] / per_charge[window]
+            return float(np.min(needed))
+
+        soon, late = fall + 0.5, fall + 10 * self.TAU_HOLD_US
+        plain_soon = charge_to_fire(self.params, soon)
+        held_soon = charge_to_fire(self.held(), soon)
+        plain_late = charge_to_fire(self.params, late)
+        held_late = charge_to_fire(self.held(), late)
+        self.assertGreater(held_soon, held_late + 20.0)
+        self.assertAlmostEqual(held_late, plain_late, delta=0.05)
+        self.assertAlmostEqual(plain_soon, expected(soon, 0.0), delta=0.05)
+        self.assertAlmostEqual(held_soon, expected(soon, self.HOLD_V), delta=0.05)
+        self.assertAlmostEqual(held_late, expected(late, self.HOLD_V), delta=0.05)
+
+    def test_held_trip_stops_refire(self):
+        values, _ = model.read_params(self.params)
+        fall = self.first_fall()
+        held = self.held()
+
+        # 435 e lies between the charge to fire 0.2 us after a fall, about 315 e
+        # without the hold and 456 e with it, and the 417 e it needs alone
+        soon = [(20.0, 1000.0), (fall + 0.2, 435.0)]
+        hits, _, _ = self.trace(self.params, soon, "refire_plain", fall + 5.0)
+        self.assertEqual(len(hits), 2)
+        hits, time, out_sh = self.trace(held, soon, "refire_held", fall + 5.0)
+        self.assertEqual(len(hits), 1)
+        top = max(out_sh[time > fall])
+        self.assertGreater(top, values["trip_rise_v"])
+        self.assertLess(top, values["trip_rise_v"] + self.HOLD_V)
+
+        late = [(20.0, 1000.0), (fall + 10 * self.TAU_HOLD_US, 435.0)]
+        hits, _, _ = self.trace(held, late, "refire_late", fall + 20.0)
+        self.assertEqual(len(hits), 2)
+
+    def test_bad_hold_fails(self):
+        folder = pathlib.Path(self.folder.name)
+        cases = {"negative_size": {"trip_hold_v": "-0.01", "tau_hold_s": "1.5e-6"},
+                 "negative_time": {"trip_hold_v": "0.01", "tau_hold_s": "-1.5e-6"},
+                 "size_without_time": {"trip_hold_v": "0.01", "tau_hold_s": "0"},
+                 "size_text": {"trip_hold_v": "10m", "tau_hold_s": "1.5e-6"},
+                 "time_text": {"trip_hold_v": "0.01", "tau_hold_s": "fast"},
+                 "no_size": {"trip_hold_v": None},
+                 "no_time": {"tau_hold_s": None}}
+        for name, values in cases.items():
+            with self.subTest(name), self.assertRaises(model.ModelError):
+                model.run(self.binary, params_with(folder, name, **values), [(20.0, 1000.0)], folder / name,
+                          noise=False)
 
     def test_crowded_events_fail(self):
         with self.assertRaises(model.ModelError):
