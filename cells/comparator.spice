@@ -47,6 +47,21 @@ XMU4 stage2 vss pull3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.1218 as=
 XM8 hit stage2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.5 limits crowbar
 XM9 hit stage2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L=0.5 limits crowbar
 
+* held hysteresis after a fall
+* While hit is high, hold sits on a diode copy of pbias. Once hit falls, the
+* diode and the sink let go and a few nA ramp hold up towards vdd, so XMG turns
+* off along its subthreshold slope and its current into left decays roughly
+* exponentially. That current raises the rising trip only, because XMW conducts
+* only while hit is low.
+XMH1 sink ibias_cmp vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMB1, 0.5 uA while hit is high
+XMH2 hold hit sink vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink on only while hit is high
+XMD diode hold vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMP0, so hold matches pbias while hit is high
+XMDS hold stage2 diode vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ closes the diode only while hit is high
+XMR hold pbias vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long-L copy of XMP0, a few nA of recharge
+XCH hold vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ with XMR sets the decay time; on vdd so that XMG follows the supply
+XMG inject hold vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four times XMD, about 1.6 uA at the fall
+XMW left hit inject vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts only while hit is low, so the falling trip is untouched
+
 * wire load estimate
 CW1 left vss 5f
 * wire load estimate
