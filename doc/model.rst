@@ -133,10 +133,14 @@ falling trip is unchanged, because the extra applies only while ``hit`` is
 low. Before the first fall the extra is zero. The size hold (``trip_hold_v``)
 and the time constant tau_hold (``tau_hold_s``) are the comparator's
 held-hysteresis figures. They are typed in ``model/characterise.py``
-(``TRIP_HOLD_MV`` and ``TAU_HOLD_US``) from the comparator's own bench, and
-are written to the parameter file like the other parameters. Until that bench
-has its figures both stay at 0, and the model then gives exactly the figures
-it gave without the hold. The model stops on a negative or missing value of
+(``TRIP_HOLD_MV`` and ``TAU_HOLD_US``) and are written to the parameter file
+like the other parameters: 10.8 mV and 1.1 us, read at tt on the comparator
+alone (its rising trip on the slow ramp of the hysteresis bench with the hold
+node set to the value that a transient gives at each delay after a fall, on
+commit 7305513). The same figures serve every corner, which the model bench
+does not measure yet; at ff_1v98_0C_rclow they read 10.1 mV and 0.85 us, so
+the model holds the trip about 30% too long there. With both at 0 the model
+gives exactly the figures it gave without the hold. The model stops on a negative or missing value of
 either, or on hold above zero with tau_hold at zero.
 
 A second pulse that arrives within a few tau_hold of a fall needs more charge
