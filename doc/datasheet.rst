@@ -234,8 +234,9 @@ doc/records.rst, with the runs that made them.
 .. figure:: efficiency.png
 
    Hit efficiency of the model against charge at tt_1v80_27C, with its noise
-   and 200 pA of nulled dark current. The model's rising trip fires at the
-   charge of the transistors' own threshold search.
+   and 200 pA of nulled dark current. The model counts the sink's noise as
+   2qI of ``inull``, which the transistors' sink exceeds. The model's rising
+   trip fires at the charge of the transistors' own threshold search.
 
 .. figure:: noise_cdet.png
 
@@ -558,9 +559,12 @@ Figure 3) to SKY130, and the reference below means that document.
      - nulled by a wide-swing cascoded 1:1 NMOS mirror of ``inull`` on chip, with the
        reset loop sourcing or sinking the residual up to its tail
      - The reset loop carries only picoamperes, so ``inull`` must be trimmed
-       per channel to a few picoamperes (finding 5 of the first review). Both
-       designs pay the shot noise of the dark current twice, a factor of about
-       1.4 (section 4).
+       per channel to a few picoamperes (finding 5 of the first review). The
+       reference design pays the shot noise of the dark current twice
+       (section 4). Here the kit's device models give the cascoded sink, in
+       deep weak inversion, more current noise in ``.noise`` than the 2qI of
+       its current, so the channel's noise with dark current is higher than
+       that count gives.
 
 Logic
 -----

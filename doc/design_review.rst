@@ -602,3 +602,9 @@ the plan's review.
        it lands (README, "Running it").
      - Rows ``peaking`` and ``gain``; ``make crossings``
        (doc/corners_table.rst).
+   * - 59
+     - At 200 pA the cascoded sink's ``.noise`` exceeds 2qI, so the model's
+       237 e fwhm and 99.95% at 700 e overstate the channel.
+     - overstated figures
+     - Stated as the model's.
+     - doc/model.rst, doc/datasheet.rst; not run: no bench compares them.

@@ -27,8 +27,11 @@ shaper                  A s tau_d / ((1 + s tau_d)(1 + s tau_i)) on its baseline
                                                                                      step through R_out and through R_out + 100 kOhm
 series noise            white Gaussian at the shaper input, scaled so that           ``benches/noise.sp``: ``.noise`` of the whole
                         ``out_sh`` has the ``.noise`` rms                             channel, 3 pF, no dark current
-parallel noise          shot noise of the dark current and of ``inull``, 2qI         the dark current given to the model
-                        each, independent, into q
+parallel noise          shot noise of the dark current and of ``inull``, 2qI each,  the dark current given to the model
+                        independent, into q. 2qI for ``inull`` is the model's
+                        assumption, not a block simulation: in ``.noise`` the
+                        transistors' sink is noisier, so the model's noise with
+                        dark current reads low
 comparator              ``hit`` rises above the rising trip and falls below the      rising: ``benches/threshold.sp``, the channel's
                         falling trip; while ``hit`` is low the rising trip is        search on the nominal sample; falling:
                         raised by hold exp(-(t - t_fall) / tau_hold)                 ``benches/hysteresis.sp``, the comparator alone
@@ -299,8 +302,11 @@ dark current nulled by an equal ``inull`` 237 e fwhm (the stretch row
 ``noise_dark``, at most 350). Hit efficiency at 700 e is 99.95%, 1999 of 2000
 pulses (the stretch row ``efficiency_700e``, at least 99%), with 388 stray
 hits in 0.2 s, 1.9 kHz. The rising trip is 12.3 mV above the baseline, about
-3.5 rms of the noise with the dark current. (Same run as the table, commit
-48fe993.)
+3.5 rms of the model's noise with the dark current. (Same run as the table,
+commit 48fe993.) The 237 e fwhm and the 99.95% are the model's, with the
+sink's noise taken as 2qI of ``inull``. On the transistors the sink is
+noisier, so the channel's noise with 200 pA is higher than 237 e fwhm and
+its efficiency at 700 e lower than 99.95%.
 
 The pulses are 100 us apart, 1.1 pA of mean signal current. The reset loop
 holds ``pre_out`` within 50 mV of ``vref`` only up to about 6 pA of net input
@@ -322,6 +328,9 @@ the transistors, and these stay as they are:
   soon as ``out_sh`` crosses it.
 - The reset decay is linear, so the saturation of the reset pair at a few
   picoamperes of mean current is not modelled.
+- The nulling sink's noise is 2qI of ``inull``, an assumption that no record
+  tests. In ``.noise`` the transistors' sink is noisier, so the model's noise
+  with dark current reads low and its hit efficiency high.
 
 Running the model
 -----------------
