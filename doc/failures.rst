@@ -225,6 +225,33 @@ Threshold search held in a transient solve
    tt_1v80_27C``, all 30 samples measured). A latch that came up high would
    read as a threshold of zero, which fails the row.
 
+Second rise on the tail of 700 e
+   With the dark current's noise on ``vth`` (4.37 mV rms at tt, held 0.5 us)
+   and the shaper's time constants cut 5.3%, sample 28 of the release bench at
+   tt (``make crossings`` on commit 141e846) let ``hit`` fall at 8.60 us with
+   ``out_sh`` 9.5 mV above its rest, as a noise step raised ``vth``, and rise
+   again at 8.89 us with ``out_sh`` 6.4 mV above its rest, after the next step
+   lowered ``vth`` by 13 mV. The release row needs one rise for 700 e and read
+   16 us. The static hysteresis cannot grow, because ``vth`` is fixed for
+   350 e and the falling trip must stay 4 sigma above the rest. The comparator
+   now holds its rising trip higher after each fall: a node held at the pbias
+   level while ``hit`` is high recharges through a long-L copy of the
+   reference once it falls, and the PMOS on it feeds a decaying current into
+   ``left`` through a switch that conducts only while ``hit`` is low. The first
+   sizes (recharge L=6, injector W=20) gave 13.5 mV decaying with about
+   0.5 us, too short for the tail; recharge L=16 and injector W=16 give
+   10.8 mV at the fall decaying with about 1.1 us at tt (10.1 mV and 0.85 us
+   at ff_1v98_0C_rclow), and the replayed sample 28, its mismatch and noise
+   fed in as before, then releases at 2.59 us with no second rise (commit
+   7305513). The new devices draw mismatch too, so the samples of every
+   channel bench now differ from those of earlier runs with the same number.
+
+Trips read off a DC sweep
+   A DC sweep of ``inp`` with the hold node forced read a rising trip 2.55 mV
+   below ``vth``. Near its trips the latch has two solutions, and the sweep
+   jumps to the one with ``hit`` high as soon as it exists. The held trips are
+   read on the hysteresis bench's slow ramp instead.
+
 hit high without bias
    With ``ibias_cmp`` at zero, XMP2 and the latch carry only leakage, and XM7
    pulled stage2 down, so ``hit`` rose at the operating point and after about
