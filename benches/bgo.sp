@@ -30,11 +30,12 @@ source benches/hold.ctl
 tran 2n 12u
 source benches/started.ctl
 wrdata step_out_sh.txt v(out_sh)
-meas tran base avg v(out_sh) from=5.5u to=6u
-meas tran vpk max v(out_sh) from=6u to=12u
-let slope = deriv(v(out_sh))
-meas tran tpk when slope=0 fall=1 from=6.2u
-let step_peak = (vpk - base) * 1e3
+set base_from = 5.5u
+set base_to = 6u
+set peak_from = 6u
+set peak_to = 12u
+source benches/peak.ctl
+let step_peak = peak_mv
 let step_time = (tpk - 6.01u) * 1e6
 set step_peak_text = "$&step_peak"
 set step_time_text = "$&step_time"
@@ -46,15 +47,12 @@ reset
 tran 2n 12u
 source benches/started.ctl
 wrdata bgo_out_sh.txt v(out_sh)
-meas tran base avg v(out_sh) from=5.5u to=6u
-meas tran vpk max v(out_sh) from=6u to=12u
+source benches/peak.ctl
 meas tran charge integ i(vsig) from=5.9u to=12u
-let slope = deriv(v(out_sh))
-meas tran tpk when slope=0 fall=1 from=6.2u
 
 let step_peak_mv = $step_peak_text
 let step_peaking_us = $step_time_text
-let bgo_peak_mv = (vpk - base) * 1e3
+let bgo_peak_mv = peak_mv
 let bgo_peaking_us = (tpk - 6u) * 1e6
 let bgo_charge_e = abs(charge) / 1.602177e-19
 let deficit_pct = 100 * (1 - bgo_peak_mv / step_peak_mv)

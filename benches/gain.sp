@@ -22,11 +22,12 @@ set check_at = 5.95u
 source benches/hold.ctl
 tran 2n 11u
 source benches/started.ctl
-meas tran base avg v(out_sh) from=5.5u to=6u
-meas tran vpk max v(out_sh) from=6u to=11u
-let slope = deriv(v(out_sh))
-meas tran tpk when slope=0 fall=1 from=6.2u
-let peak_mv_per_ke = (vpk - base) * 1e3
+set base_from = 5.5u
+set base_to = 6u
+set peak_from = 6u
+set peak_to = 11u
+source benches/peak.ctl
+let peak_mv_per_ke = peak_mv
 let peaking_us = (tpk - 6.01u) * 1e6
 echo "peak_mv_per_ke = $&peak_mv_per_ke"
 echo "peaking_us = $&peaking_us"

@@ -438,6 +438,18 @@ Stray hit read as chatter on the 700 e pulse
    fell inside it. A pulse's window now opens when ``out_sh`` rises 2 mV above
    its rest, as it closes.
 
+Peaking time read at the comparator's kick
+   When ``hit`` rises at the 1000 e pulse, the comparator kicks ``out_sh`` up
+   by a fraction of a millivolt. At ff_1v98_70C_rchigh the slope of ``out_sh``
+   then fell below zero for about 10 ns at 6.59 us, and the gain bench, which
+   took the first falling zero of the slope as the peak, read a peaking time
+   of 0.578 us (``make crossings`` on commits bfb0de4 and b36c399, both after
+   the held rising trip of commit 7305513). The same deck, replayed with the
+   maximum's time printed, puts the maximum at 1.249 us. The gain and BGO
+   benches now source benches/peak.ctl, which takes the time of the maximum
+   and stops the deck if the maximum lies at either end of its window or the
+   window runs past the transient.
+
 Drawn core
 ----------
 
