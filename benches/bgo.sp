@@ -47,6 +47,7 @@ reset
 tran 2n 12u
 source benches/started.ctl
 wrdata bgo_out_sh.txt v(out_sh)
+* the same windows as the step's
 source benches/peak.ctl
 meas tran charge integ i(vsig) from=5.9u to=12u
 

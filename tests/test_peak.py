@@ -24,9 +24,19 @@ def run(deck):
         return result.stdout + result.stderr
 
 
+def changed(*edits):
+    """The deck with each (old, new) made, where old must stand in it exactly once."""
+    deck = DECK
+    for old, new in edits:
+        if deck.count(old) != 1:
+            raise AssertionError(f"{old!r} stands {deck.count(old)} times in the deck")
+        deck = deck.replace(old, new)
+    return deck
+
+
 def with_params(**values):
     params = " ".join(f"{name}={value}" for name, value in values.items())
-    return DECK.replace(".param amp=30m tau=1u kick=0", f".param {params}")
+    return changed((".param amp=30m tau=1u kick=0", f".param {params}"))
 
 
 class KnownPulse(unittest.TestCase):
@@ -56,20 +66,20 @@ class Failures(unittest.TestCase):
             printed.figures(run(deck), ["peak_mv", "peaking_us"])
 
     def test_no_out_sh(self):
-        self.check_fails(DECK.replace("bout out_sh 0", "bout other 0").replace("rout out_sh 0", "rout other 0"))
+        self.check_fails(changed(("bout out_sh 0", "bout other 0"), ("rout out_sh 0", "rout other 0")))
 
     def test_a_window_past_the_end_of_the_run(self):
-        self.check_fails(DECK.replace("set peak_from = 6u", "set peak_from = 13u")
-                         .replace("set peak_to = 12u", "set peak_to = 14u"))
+        self.check_fails(changed(("set peak_from = 6u", "set peak_from = 13u"),
+                                 ("set peak_to = 12u", "set peak_to = 14u")))
 
     def test_a_pulse_still_rising_at_the_end_of_the_window(self):
-        self.check_fails(DECK.replace("set peak_to = 12u", "set peak_to = 6.5u"))
+        self.check_fails(changed(("set peak_to = 12u", "set peak_to = 6.5u")))
 
     def test_a_pulse_already_falling_at_the_start_of_the_window(self):
-        self.check_fails(DECK.replace("set peak_from = 6u", "set peak_from = 7.5u"))
+        self.check_fails(changed(("set peak_from = 6u", "set peak_from = 7.5u")))
 
     def test_no_window_given(self):
-        self.check_fails(DECK.replace("set peak_to = 12u\n", ""))
+        self.check_fails(changed(("set peak_to = 12u\n", "")))
 
 
 if __name__ == "__main__":
