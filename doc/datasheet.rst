@@ -112,9 +112,11 @@ Operating conditions
 The channel is specified from 1.62 to 1.98 V and from 0 to 70 C. It is signed
 off at the three corners of the specification (tt_1v80_27C, ss_1v62_0C with the
 resistors and capacitors high, ff_1v98_70C with them low) and at two crossings
-of the project's own, ff_1v98_0C_rclow and ss_1v62_70C_rchigh, where the gain,
-the peaking time and the start-up reach their extremes (doc/corners.rst). Three
-more crossings are run outside CI by ``make crossings``.
+of the project's own, ff_1v98_0C_rclow and ss_1v62_70C_rchigh, at the two ends
+of the gain and the peaking time (doc/corners.rst). Three more crossings are
+run outside CI by ``make crossings``. The lowest gain and the longest peaking
+time lie at one of them, ff_1v98_70C_rchigh, beyond ss_1v62_70C_rchigh by
+0.06 mV/ke and 3 ns (``make crossings`` on commit 23a297d).
 
 The references and bias currents are the same at every corner, as from a
 bandgap and a bias DAC. The testbenches apply them as follows.

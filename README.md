@@ -229,7 +229,7 @@ failure is listed in `signoff/pending`.
 | `python3 doc/plot_core.py` | redraws doc/core.png from build/gds/core.gds (run with `$PYTHON_EXE`) |
 | `signoff sim signoff/channel.toml BENCH --corner tt_1v80_27C` | one bench at one corner, while designing |
 
-`make crossings` takes about nine minutes of wall time on eight cores.
+`make crossings` took 21 min of wall time on eight cores and 162 CPU-minutes of user time on commit 23a297d.
 
 Both the shaper and the comparator load `out_sh`, so a change to either
 netlist (cells/shaper.spice, cells/comparator.spice) moves the peaking time and
